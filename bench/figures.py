@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# figures.py    bench figures from the raw ngspice measurements
+# ------------------------------------------------------------------------------
+"""Reads the 'name = value' lines that a bench deck printed and prints the
+figures that the specification rows hold. Any missing or unreadable value is
+an error, so a broken run never turns into a figure."""
+
+import math
+import os
+import re
+import sys
+
+LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
+CODES = 64
+
+
+class BadRun(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def values(text):
+    """Last value of every 'name = number' line, in lower case. A value that
+    is not one finite number is kept as nan, so that using it fails."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        word = match[2].rstrip(",")
+        number = float(word) if FLOAT.fullmatch(word) else math.nan
+        found[match[1].lower()] = number
+    return found
+
+
+def need(found, name):
+    if name not in found:
+        raise BadRun(f"no value for {name}")
+    if not math.isfinite(found[name]):
+        raise BadRun(f"{name} is not a finite number")
+    return found[name]
+
+
+def cpu_seconds(text):
+    times = CPU.findall(text)
+    if not times or not FLOAT.fullmatch(times[-1]):
+        raise BadRun("no CPU time in the log")
+    return float(times[-1])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def worst_magnitude(*numbers):
+    return max(abs(number) for number in numbers)
+
+
+def probe_ran(found):
+    if need(found, "probe_done") < 0.5:
+        raise BadRun("the bisection engine had not finished")
+
+
+def calibrate(found, text, vdd):
+    probe_ran(found)
+    code = sum((need(found, f"trim{bit}_v") > vdd / 2) << bit for bit in range(6))
+    vth = need(found, "vth_a")
+    return {
+        "residual_mv": abs(vth) * 1e3,
+        "vth_mv": vth * 1e3,
+        "code": code,
+        "done_ns": (need(found, "t_done") - need(found, "t_release")) * 1e9,
+        "ripple_shift_mv": worst_magnitude(need(found, "shift_first"), need(found, "shift_second")) * 1e3,
+        "cpu_s": cpu_seconds(text),
+    }
+
+
+def crossing(points):
+    """The input at which the preamp split crosses zero upwards, by straight
+    lines between sweep points, clamped to the ends of the sweep."""
+    points = sorted(points)
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if below <= 0 <= above and above > below:
+            return low + (high - low) * -below / (above - below)
+    return points[0][0] if points[0][1] > 0 else points[-1][0]
+
+
+def code_table(found, per_code=5):
+    count = sum(re.fullmatch(r"split\d+", name) is not None for name in found)
+    if count != CODES * per_code:
+        raise BadRun(f"{count} sweep points, not {CODES * per_code}")
+    sweep = [(need(found, f"input{index}"), need(found, f"split{index}")) for index in range(count)]
+    return [crossing(sweep[code * per_code:(code + 1) * per_code]) for code in range(CODES)]
+
+
+def code_gain(found, code, per_code=5):
+    first, last = code * per_code, (code + 1) * per_code - 1
+    rise = need(found, f"split{last}") - need(found, f"split{first}")
+    run = need(found, f"input{last}") - need(found, f"input{first}")
+    if run <= 0 or rise <= 0:
+        raise BadRun(f"no rising preamp gain at code {code}")
+    return rise / run
+
+
+def trim(found, text, vdd):
+    probe_ran(found)
+    latch = need(found, "vth_clk32") - need(found, "vth_dc32")
+    table = [value + latch for value in code_table(found)]
+    gain = code_gain(found, 32)
+    step = (table[-1] - table[0]) / (CODES - 1)
+    if step <= 0:
+        raise BadRun("the code table does not rise with the code")
+    result = {
+        "reach_mv": min(table[-1], -table[0]) * 1e3,
+        "vth63_mv": table[-1] * 1e3,
+        "vth0_mv": table[0] * 1e3,
+        "step_mv": step * 1e3,
+        "latch_mv": latch * 1e3,
+        # the half unit sits with auxp in operation, so the aux currents balance at code 31.25
+        "untrimmed_mv": (table[31] + 0.25 * (table[32] - table[31])) * 1e3,
+        "cal_shift_steps": (need(found, "split_cal") - need(found, "split_run")) / gain / step,
+        "search_code": search_code([value - 0.5 * step for value in table]),
+    }
+    result |= {f"vth_code{code:02d}_mv": value * 1e3 for code, value in enumerate(table)}
+    return result
+
+
+def search_code(thresholds):
+    """The code that a successive-approximation search on these thresholds
+    ends on: the largest code whose threshold is still below zero."""
+    code = 0
+    for bit in reversed(range(6)):
+        if thresholds[code | 1 << bit] < 0:
+            code |= 1 << bit
+    return code
+
+
+def function(found, text, vdd):
+    count = sum(name.startswith("vin") for name in found)
+    if count == 0 or count != sum(name.startswith("out") and name[3:].isdigit() for name in found):
+        raise BadRun("the decisions and their inputs do not pair up")
+    errors = 0
+    for index in range(1, count + 1):
+        applied = need(found, f"vin{index:02d}")
+        decided = need(found, f"out{index:02d}") > vdd / 2
+        if applied == 0:
+            raise BadRun(f"decision {index} has no sign to check")
+        errors += decided != (applied > 0)
+    return {"errors": errors, "decisions": count, "power_uw": -need(found, "isupply") * vdd * 1e6}
+
+
+def delay(found, text, vdd):
+    rising = need(found, "t_out_rise") - need(found, "t_clk_rise")
+    falling = need(found, "t_out_fall") - need(found, "t_clk_fall")
+    return {"delay_ns": max(rising, falling) * 1e9, "delay_rise_ns": rising * 1e9, "delay_fall_ns": falling * 1e9}
+
+
+def noise(found, text, vdd):
+    gain = abs(need(found, "gain"))
+    if gain == 0:
+        raise BadRun("the preamp gain is zero")
+    return {"noise_uv": need(found, "onoise_total") / gain * 1e6}
+
+
+def drift(found, text, vdd):
+    cold, hot = need(found, "vth_cold"), need(found, "vth_hot")
+    return {"drift_uv_per_c": abs(hot - cold) / (85 - -20) * 1e6}
+
+
+BENCHES = {"calibrate": calibrate, "trim": trim, "function": function, "delay": delay, "noise": noise, "drift": drift}
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: figures.py {{{'|'.join(BENCHES)}}} [LOG]", file=sys.stderr)
+        return 2
+    path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        text = open(path, errors="replace").read()
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not math.isfinite(vdd):
+            raise BadRun("SIGNOFF_VDD is not set")
+        for name, value in BENCHES[argv[1]](values(text), text, vdd).items():
+            print(f"{name} = {value:.6g}")
+    except (OSError, BadRun) as error:
+        print(f"figures.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------------
+* fixture.inc    supply, clock, bias and input drive of chukar
+* ------------------------------------------------------------------------------
+
+* Supply through 2 ohm, with a gated square ripple whose edges sit on the
+* rising clock edges (50 mVpp, 25 MHz, 1 ns edges).
+vsupply    vdd_source   0            {vdd}
+bripple    vdd_ripple   vdd_source   v = 0.025 * v(ripple_on) * v(ripple_square)
+rsupply    vdd_ripple   vdd          2
+vsquare    ripple_square 0           pulse(-1 1 9.55n 1n 1n 19n 40n)
+
+* Bench current, counted at vdd
+ibias      vdd          ibias        5u
+
+* Clock, 50 MHz through 100 ohm, first rising edge at 10.05 ns
+vclock     clock_source 0            pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclock     clock_source clk          100
+
+* Calibration level through 5 kohm
+vcal       vcal_source  0            0.9
+rcal       vcal_source  vcal         5k
+
+* Differential input vd about the common mode vcm, through 1 kohm a side.
+* The source resistors are noiseless, so a .noise run holds the IP alone.
+binp       inp_source   0            v = {vcm} + 0.5 * v(vd)
+binn       inn_source   0            v = {vcm} - 0.5 * v(vd)
+rinp       inp_source   inp          1k noisy=0
+rinn       inn_source   inn          1k noisy=0
+
+* Counter input load
+cout       out          0            10f
