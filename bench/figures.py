@@ -155,10 +155,17 @@ def function(found, text, vdd):
     return {"errors": errors, "decisions": count, "power_uw": -need(found, "isupply") * vdd * 1e6}
 
 
-def delay(found, text, vdd):
-    rising = need(found, "t_out_rise") - need(found, "t_clk_rise")
-    falling = need(found, "t_out_fall") - need(found, "t_clk_fall")
-    return {"delay_ns": max(rising, falling) * 1e9, "delay_rise_ns": rising * 1e9, "delay_fall_ns": falling * 1e9}
+def delay(found, text, vdd, window=20e-9):
+    """Clock edge to output, rising and falling, and the larger. An output
+    that never moves within the window is given the window, so a wrong
+    decision still prints a failing figure."""
+    probe_ran(found)
+    times = {}
+    for edge in ("rise", "fall"):
+        clock = need(found, f"t_clk_{edge}")
+        output = found.get(f"t_out_{edge}", math.nan)
+        times[edge] = min(output - clock, window) if math.isfinite(output) and output > clock else window
+    return {"delay_ns": max(times.values()) * 1e9, "delay_rise_ns": times["rise"] * 1e9, "delay_fall_ns": times["fall"] * 1e9}
 
 
 def noise(found, text, vdd):

@@ -22,7 +22,8 @@ vdiff      vd           0            dc 0 ac 1
 * estimate from .noise, integrated to 10 GHz.
 .control
 ac dec 10 1k 10k
-meas ac gain find vm(xdut.outp, xdut.outn) at = 1k
+let split = mag(v(xdut.outp) - v(xdut.outn))
+meas ac gain find split at = 1k
 noise v(xdut.outp, xdut.outn) vdiff dec 20 1k 10G
 setplot noise2
 print onoise_total

@@ -1,0 +1,188 @@
+# ------------------------------------------------------------------------------
+# test_figures.py    known answers for the bench figure code
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "figures"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import figures  # noqa: E402
+
+VDD = 1.8
+
+
+def read(name):
+    text = (CASES / name).read_text()
+    return figures.values(text), text
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def test_values_keep_last_and_mark_garbled():
+    found = figures.values("a = 1\nb = 2e-3 from= 1\na = 3\nc = 1.0x\nd =   failed\n")
+    assert found["a"] == 3
+    assert found["b"] == 2e-3
+    assert math.isnan(found["c"]) and math.isnan(found["d"])
+
+
+def test_need_refuses_missing_and_garbled():
+    with pytest.raises(figures.BadRun):
+        figures.need({}, "absent")
+    with pytest.raises(figures.BadRun):
+        figures.need({"x": math.nan}, "x")
+
+
+# ------------------------------------------------------------------------------
+# Calibrate
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", ["calibrate_first_worse.log", "calibrate_second_worse.log"])
+def test_calibrate_known_answer_both_orders(case):
+    result = figures.calibrate(*read(case), VDD)
+    assert result["residual_mv"] == pytest.approx(0.28)
+    assert result["vth_mv"] == pytest.approx(-0.28)
+    assert result["code"] == 45
+    assert result["done_ns"] == pytest.approx(1670.25)
+    assert result["ripple_shift_mv"] == pytest.approx(0.64)
+    assert result["cpu_s"] == pytest.approx(41.617)
+
+
+@pytest.mark.parametrize("case", ["calibrate_no_probe.log", "calibrate_garbled.log", "calibrate_no_cpu.log"])
+def test_calibrate_refuses_broken_logs(case):
+    with pytest.raises(figures.BadRun):
+        figures.calibrate(*read(case), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+
+def trim_log(offset, step=1.1e-3, latch=0.2e-3, gain=8.0):
+    """A trim bench log whose code table is offset + step * (code - 31.25),
+    the latch term included, swept five points a code about a line 0.5 mV
+    off the thresholds, as the deck sweeps about the line between its ends."""
+    lines, entry = [], 0
+    for code in range(64):
+        threshold = offset + step * (code - 31.25) - latch
+        centre = offset + step * (code - 31.25) + 0.0005
+        for point in range(5):
+            applied = centre + (point - 2) * 0.002
+            lines += [f"split{entry} = {gain * (applied - threshold):.9g}", f"input{entry} = {applied:.9g}"]
+            entry += 1
+    dc32 = offset + step * 0.75 - latch
+    lines += [f"vth_dc32 = {dc32:.9g}", f"vth_clk32 = {dc32 + latch:.9g}",
+              f"split_run = {-gain * dc32:.9g}", f"split_cal = {-gain * (dc32 - 0.5 * step):.9g}", "probe_done = 1"]
+    text = "\n".join(lines) + "\n"
+    return figures.values(text), text
+
+
+@pytest.mark.parametrize("offset, reach, code", [(3e-3, 31.375, 29), (-3e-3, 31.925, 34)])
+def test_trim_known_table_both_ends(offset, reach, code):
+    result = figures.trim(*trim_log(offset), VDD)
+    assert result["reach_mv"] == pytest.approx(reach, abs=1e-4)
+    assert result["untrimmed_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    assert result["step_mv"] == pytest.approx(1.1, abs=1e-5)
+    assert result["latch_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert result["cal_shift_steps"] == pytest.approx(0.5, abs=1e-5)
+    assert result["search_code"] == code
+    assert result["vth_code00_mv"] == pytest.approx(offset * 1e3 - 1.1 * 31.25, abs=1e-4)
+
+
+def test_trim_refuses_short_sweep_and_falling_table():
+    found, text = trim_log(0)
+    del found["split7"]
+    with pytest.raises(figures.BadRun):
+        figures.trim(found, text, VDD)
+    with pytest.raises(figures.BadRun):
+        figures.trim(*trim_log(0, step=-1.1e-3), VDD)
+
+
+def test_crossing_interpolates_and_clamps():
+    rising = [(-0.004, -0.0432), (-0.002, -0.0272), (0.0, -0.0112), (0.002, 0.0048), (0.004, 0.0208)]
+    assert figures.crossing(rising) == pytest.approx(1.4e-3)
+    assert figures.crossing(list(reversed(rising))) == pytest.approx(1.4e-3)
+    above = [(x, y + 1) for x, y in rising]
+    below = [(x, y - 1) for x, y in rising]
+    assert figures.crossing(above) == -0.004
+    assert figures.crossing(below) == 0.004
+
+
+def test_search_code_keeps_bits_below_zero():
+    assert figures.search_code([code - 40.5 for code in range(64)]) == 40
+    assert figures.search_code([code + 0.5 for code in range(64)]) == 0
+    assert figures.search_code([code - 70 for code in range(64)]) == 63
+
+
+# ------------------------------------------------------------------------------
+# Function, delay, noise, drift
+# ------------------------------------------------------------------------------
+
+def test_function_counts_wrong_sign():
+    result = figures.function(*read("function_one_error.log"), VDD)
+    assert result["errors"] == 1
+    assert result["decisions"] == 4
+    assert result["power_uw"] == pytest.approx(58.87323 * 1.8)
+
+
+def test_function_refuses_unpaired_decisions():
+    with pytest.raises(figures.BadRun):
+        figures.function(*read("function_unpaired.log"), VDD)
+
+
+@pytest.mark.parametrize("case, rise, fall", [("delay_fall_worse.log", 0.66, 1.2), ("delay_rise_worse.log", 1.2, 0.59)])
+def test_delay_takes_the_larger_edge(case, rise, fall):
+    result = figures.delay(*read(case), VDD)
+    assert result["delay_rise_ns"] == pytest.approx(rise)
+    assert result["delay_fall_ns"] == pytest.approx(fall)
+    assert result["delay_ns"] == pytest.approx(1.2)
+
+
+def test_delay_without_output_edge_prints_the_window():
+    result = figures.delay(*read("delay_no_output.log"), VDD)
+    assert result["delay_ns"] == pytest.approx(20)
+
+
+def test_noise_divides_by_gain():
+    assert figures.noise(*read("noise.log"), VDD)["noise_uv"] == pytest.approx(250)
+
+
+def test_drift_over_the_range():
+    assert figures.drift(*read("drift.log"), VDD)["drift_uv_per_c"] == pytest.approx(10)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def run(*words, vdd="1.8"):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"}
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), *words],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_command_prints_figures():
+    done = run("noise", str(CASES / "noise.log"))
+    assert done.returncode == 0
+    assert "noise_uv = 250" in done.stdout
+
+
+@pytest.mark.parametrize("words, vdd", [
+    (("noise", str(CASES / "absent.log")), "1.8"),
+    (("calibrate", str(CASES / "calibrate_garbled.log")), "1.8"),
+    (("noise", str(CASES / "noise.log")), None),
+    (("unknown", str(CASES / "noise.log")), "1.8"),
+])
+def test_command_fails_on_bad_input(words, vdd):
+    assert run(*words, vdd=vdd).returncode != 0
