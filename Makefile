@@ -61,10 +61,12 @@ pending:
 
 check: all test signoff pending
 
-# trim and calibrate on one seed see the same offset (recorded in doc/)
+# trim and calibrate on one seed see the same offset (recorded in doc/). The
+# sim exits 1 while rows such as agreement have no figure, and seed_check.py
+# fails on its own where a run left no figures.
 seed-check: all
-	signoff sim $(CONFIG) trim calibrate --corner tt --samples 2
-	python3 tests/seed_check.py $(BUILD)/signoff/chukar.sim.trim+calibrate
+	-signoff sim $(CONFIG) trim calibrate --corner tt --samples 2
+	python3 tests/seed_check.py $(BUILD)/signoff/chukar.sim.trim+calibrate/spec
 
 clean:
 	rm -rf $(BUILD)

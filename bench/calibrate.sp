@@ -58,6 +58,7 @@ bvd        vd           0            v = v(code_a) + v(code_b)
 .meas tran shift_first     find v(code_b)   at = 2395n
 .meas tran shift_second    find v(code_b)   at = 2415n
 .meas tran probe_done      find v(finished) at = 2415n
+.meas tran ripple_pp       pp v(vdd_ripple) from = 2100n to = 2380n
 
 .meas tran trim0_v         find v(trim0)    at = 2415n
 .meas tran trim1_v         find v(trim1)    at = 2415n

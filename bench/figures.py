@@ -67,8 +67,10 @@ def probe_ran(found):
         raise BadRun("the bisection engine had not finished")
 
 
-def calibrate(found, text, vdd):
+def calibrate(found, text, vdd, ripple_pp=0.05):
     probe_ran(found)
+    if abs(need(found, "ripple_pp") - ripple_pp) > 0.1 * ripple_pp:
+        raise BadRun("the supply ripple was not applied while engine b ran")
     code = sum((need(found, f"trim{bit}_v") > vdd / 2) << bit for bit in range(6))
     vth = need(found, "vth_a")
     return {

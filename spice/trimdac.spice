@@ -19,15 +19,15 @@ cw1      tail   vss   0.5f
 * Common-mode sink
 * ==============================================================================
 
-* One wide pair in place of 88 units, because the common-mode current needs
-* no match. The PDK shifts a wide device's threshold less at the corners, so
-* this sink runs up to about 9 % off the units' ratio there, which moves the
-* auxiliary common mode by at most 40 mV.
+* One 88-finger pair in place of 88 units, because the common-mode current
+* needs no match. Unit-wide fingers keep the narrow-width threshold of the
+* units, but the PDK scales its corner threshold shift with total width, so
+* this sink runs up to about 9 % off the units' ratio at ss and ff.
 
 .subckt trimdac_cm vss vbn vbc out
 
-xsink    tail   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=20   nf=8 ad=13.9 as=15.3 pd=106  ps=122  $ 88 units, 4.1 uA
-xcasc    out    vbc   tail  vss  sky130_fd_pr__nfet_01v8     w=37   l=4    nf=4 ad=5.4  as=7.2  pd=43.7 ps=58.3 $ 88 unit cascodes
+xsink    tail   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=20   nf=88 ad=12.8 as=13.1 pd=114 ps=116 $ 88 unit fingers, 4.1 uA
+xcasc    out    vbc   tail  vss  sky130_fd_pr__nfet_01v8     w=37   l=4    nf=88 ad=5.4 as=5.5 pd=86  ps=87  $ 88 unit cascode fingers
 
 cw1      tail   vss   2f
 

@@ -57,7 +57,7 @@ def test_calibrate_known_answer_both_orders(case):
     assert result["cpu_s"] == pytest.approx(41.617)
 
 
-@pytest.mark.parametrize("case", ["calibrate_no_probe.log", "calibrate_garbled.log", "calibrate_no_cpu.log"])
+@pytest.mark.parametrize("case", ["calibrate_no_probe.log", "calibrate_garbled.log", "calibrate_no_cpu.log", "calibrate_no_ripple.log"])
 def test_calibrate_refuses_broken_logs(case):
     with pytest.raises(figures.BadRun):
         figures.calibrate(*read(case), VDD)

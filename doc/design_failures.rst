@@ -1,0 +1,115 @@
+.. ----------------------------------------------------------------------------
+.. design_failures.rst    failures met while building the first cut
+.. ----------------------------------------------------------------------------
+
+===============
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix that is now in the design.
+Figures are schematic, from ``signoff sim`` runs of the benches named.
+
+1 Bias reference with no current
+================================
+
+The first bias block took vbn at the drain of a wide-swing cascode and made
+vbc from a PMOS copy of the same branch. The operating point settled with no
+current in any branch and the ibias node at 30 V. The cascode gate depended
+on a current that the cascode itself blocked, so the zero-current state was
+stable. The bench current now lands in a plain diode, from which the PMOS
+reference, vbc and a wide-swing replica that gives vbn are all derived, so
+no loop remains.
+
+2 Steering switches driven from vdd
+===================================
+
+With the steering inverters on vdd, 50 mVpp of supply ripple gave 17.5 mVpp
+of differential ripple at the auxiliary gates at code 0, about 2 mV at the
+input. An on switch follows its gate, so each steered unit pulls charge from
+one auxiliary gate on every supply edge, and the number of such units
+depends on the code. The switch gates now swing to a filtered 0.7 vdd level
+from a res_high_po divider with 1.9 pF to vss, and the switches and
+cascodes are longer. The ripple at the auxiliary gates fell to 1.1 mVpp.
+
+3 Multi-finger mirrors at the corners
+=====================================
+
+A 32-finger reference for the trim DAC units lost 9 % of the unit current at
+ss against repeated unit devices, because the PDK scales its corner
+threshold shift with the total width of an instance. Ratioed mirrors whose
+ratio matters (the DAC reference and its units) are repeated unit instances.
+The common-mode sinks, whose ratio does not matter, are single 88-finger
+devices.
+
+4 Simulation time of the trim DAC
+=================================
+
+With every common-mode sink built from 88 repeated units, the whole circuit
+held about 700 transistors and a calibrate run took 157 s of analysis time,
+over the 150 s cap. Replacing those sinks with two multi-finger devices
+brought the run to 45 s at tt. The first replacement used 8 wide fingers,
+which ran 50 % more current than the units at tt (narrow-width effect) and
+pulled the auxiliary common mode down to 1.06 V. Unit-wide fingers restored
+1.24 V.
+
+5 Input switches of standard threshold
+======================================
+
+nfet_01v8 and pfet_01v8 transmission gates measured 13.9 kohm at 0.90 V
+common mode at ss, 1.7 V, -20 C, because both devices sit near threshold at
+mid-rail with body effect. The input switches are lvt devices, 916 ohm at
+worst in the same condition.
+
+6 SR latch loading the StrongARM
+================================
+
+With the NAND SR latch driven straight from the StrongARM outputs, the held
+state loaded the two sides unequally and gave 1.9 mV of hysteresis at the
+latch inputs, enough to get every 8 mV decision wrong. An inverter pair now
+buffers each side, and the hysteresis is under 0.1 mV.
+
+7 Preamp noise against recovery
+===============================
+
+With 26 fF output capacitors the noise bench read 325 uV at ff_hot, over the
+300 uV row. Doubling the capacitors alone made the preamp too slow to leave
+an opposite 300 mV decision in 18 ns at ss_cold: the function bench made one
+wrong decision and the delay bench saw no output edge. At a fixed time
+constant the input-referred noise falls only with gm, so the main pair now
+runs 10 uA a side into 44.5 kohm with 46 fF, and the auxiliary sinks carry
+5.5 uA each to keep the reach. The noise reads 296 uV at ff_hot and the
+delay 0.96 ns at ss_cold.
+
+8 Two co-simulations in one deck
+================================
+
+ngspice 45 crashed at the start of the transient whenever a deck held two
+d_cosim instances, with Verilator and Icarus or with two Verilator models.
+The calibrate bench therefore runs chukar_cal and its measurement engines as
+one Verilator model (calibrate_top).
+
+9 Icarus restarted at every analysis
+====================================
+
+The trim bench runs many DC analyses. An Icarus model under d_cosim is set up
+again at each analysis, and after 64 of them vvp stopped with "Too many
+module paths specified". The measurement engines run under Verilator in
+every deck, and Icarus serves their own testbench.
+
+10 Trim pins from behavioural sources
+=====================================
+
+Trim pins driven by B-sources that decode a swept code with floor() made
+every DC point fall back to gmin stepping, and 130 points took 213 s. The
+trim pins are plain voltage sources altered for each code, and the input is
+swept about the line between the end codes, so a trim run takes about 35 s.
+The logic's view of the latch output is also gated off during DC runs,
+because it alternated with the analog solution and stopped the sweep.
+
+11 Calibration-mode threshold
+=============================
+
+The first trim bench swept the input with cal high to find the half-unit
+shift and found no crossing, because the input switches tie both preamp
+inputs to vcal in that mode. The shift is now read as the change of the
+preamp split at zero input, divided by the gain of the code-32 sweep.

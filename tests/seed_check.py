@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# seed_check.py    trim and calibrate see the same die
+# ------------------------------------------------------------------------------
+"""Compares, seed by seed, the code and threshold that the trim bench predicts
+with what the calibrate bench found. Exits 1 on any difference beyond the
+tolerance, or on a missing run."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+from figures import values  # noqa: E402
+
+TOLERANCE_MV = 0.15
+
+
+def compare(folder):
+    samples = sorted((folder / "trim").glob("tt_sample_*"))
+    if not samples:
+        raise SystemExit(f"seed_check: no trim samples under {folder}")
+    failures, lines = 0, ["| seed | trim code | calibrate code | trim Vth (mV) | calibrate Vth (mV) | trim untrimmed (mV) | calibrate untrimmed (mV) |",
+                          "|---|---|---|---|---|---|---|"]
+    for sample in samples:
+        trim = values((sample / "post.log").read_text())
+        calibrate = values((folder / "calibrate" / sample.name / "post.log").read_text())
+        code = int(calibrate["code"])
+        predicted = trim[f"vth_code{code:02d}_mv"]
+        untrimmed = calibrate["vth_mv"] - (code - 31.25) * trim["step_mv"]
+        same = code == int(trim["search_code"]) and abs(predicted - calibrate["vth_mv"]) <= TOLERANCE_MV
+        failures += not same
+        lines.append(f"| {sample.name.rsplit('_', 1)[1]} | {int(trim['search_code'])} | {code} | {predicted:.3f} | "
+                     f"{calibrate['vth_mv']:.3f} | {trim['untrimmed_mv']:.3f} | {untrimmed:.3f} |")
+    print("\n".join(lines))
+    print(f"{len(samples) - failures} passed, {failures} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: seed_check.py SPEC_FOLDER")
+    sys.exit(compare(Path(sys.argv[1])))
