@@ -77,8 +77,8 @@ an opposite 300 mV decision in 18 ns at ss_cold: the function bench made one
 wrong decision and the delay bench saw no output edge. At a fixed time
 constant the input-referred noise falls only with gm, so the main pair now
 runs 10 uA a side into 44.5 kohm with 46 fF, and the auxiliary sinks carry
-5.5 uA each to keep the reach. The noise reads 296 uV at ff_hot and the
-delay 0.96 ns at ss_cold.
+5.5 uA each to keep the reach. In the CI run of commit 225d9fe the noise reads
+289 uV at ff_hot and the delay 0.97 ns at ss_cold.
 
 8 Two co-simulations in one deck
 ================================

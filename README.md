@@ -31,11 +31,27 @@ The diagram shows the signal path, the trim loop and the bias.
 
 ## 2 Results
 
-The table lists every locked row of the specification with its worst figure. All figures are schematic (SPICE netlists with junction areas and estimated wire loads, no layout), from the CI run `signoff run signoff/chukar.toml` of this revision. Seeded rows cover 20 mismatch seeds at each corner named.
+The table lists every locked row of the specification with its worst figure. All figures are schematic (SPICE netlists with junction areas and estimated wire loads, no layout), from the CI run of commit 225d9fe (`.ci/run`, which calls `signoff run signoff/chukar.toml`). Seeded rows cover 20 mismatch seeds at each corner named.
 
-| row | limit | figure | where | status |
+| row | limit | figure at tt | worst corner | status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| function_typical | 0 wrong decisions | 0 | 0 at tt | met |
+| function_corners | 0 wrong decisions | 0 | 0 at every corner | met |
+| residual_offset | at most 1.5 mV | 0.600 mV (20 seeds) | 0.792 mV, ff_hot seed 11 | met |
+| trim_range | at least 25 mV | 36.7 mV | 33.7 mV, ss_cold | met |
+| trim_margin | at least 5 mV | 27.2 mV (20 seeds) | 24.2 mV, ss_cold seed 12 | met |
+| decision_delay | at most 4 ns | 0.658 ns | 0.966 ns, ss_cold | met |
+| ripple_shift | at most 1 mV | 0.024 mV (20 seeds) | 0.048 mV, ff_hot seed 4 | met |
+| noise | at most 300 uV rms | 228 uV (.noise estimate) | 289 uV, ff_hot | met |
+| cal_time | at most 2500 ns | 1670 ns | 1670 ns at every corner | met |
+| power | at most 160 uW | 124.7 uW | tt only | met |
+| agreement | at most 1 code | | | not built (no model yet) |
+| logic_bench | 0 failed checks | | | not built |
+| logic_reset | 0 unknown outputs | | | not built |
+| flow_slack | at least 0 ns | | | not built |
+| flow_routing | 0 violations | | | not built |
+| offset_sigma (stretch) | at most 5 mV | 3.72 mV (sigma of 20 seeds) | tt only | met |
+| offset_drift (stretch) | at most 10 uV/C | 7.62 uV/C (10 seeds) | tt only | met |
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -56,4 +72,4 @@ Two commands cover the work:
 
 The benches are plain ngspice decks in `bench/`, each fed through a 1 kohm source per input, 5 kohm on vcal, 100 ohm on the clock with 100 ps edges, 2 ohm on vdd, and 10 fF on out. Thresholds come from tracking bisections run by `bench/probe/bisection.sv` under d_cosim, never from ramps. `bench/figures.py` turns each deck's raw measurements into the figures of the rows, and `tests/` holds its tests and those of the bisection engine. Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
 
-CI_TIME
+The CI run of commit 225d9fe (`.ci/run` on a clean clone, 8 cores) took 1182 s, of which `signoff run` took 1161 s for 142 simulations. A calibrate run took at most 59.5 s of analysis CPU time at tt and 73.6 s at any corner, against the 2.5 minute cap.
