@@ -118,6 +118,7 @@ def trim(found, text, vdd):
     step = (table[-1] - table[0]) / (CODES - 1)
     if step <= 0:
         raise BadRun("the code table does not rise with the code")
+    shift = (need(found, "split_cal") - need(found, "split_run")) / gain / step
     result = {
         "reach_mv": min(table[-1], -table[0]) * 1e3,
         "vth63_mv": table[-1] * 1e3,
@@ -126,8 +127,8 @@ def trim(found, text, vdd):
         "latch_mv": latch * 1e3,
         # the half unit sits with auxp in operation, so the aux currents balance at code 31.25
         "untrimmed_mv": (table[31] + 0.25 * (table[32] - table[31])) * 1e3,
-        "cal_shift_steps": (need(found, "split_cal") - need(found, "split_run")) / gain / step,
-        "search_code": search_code([value - 0.5 * step for value in table]),
+        "cal_shift_steps": shift,
+        "search_code": search_code([value - shift * step for value in table]),
     }
     result |= {f"vth_code{code:02d}_mv": value * 1e3 for code, value in enumerate(table)}
     return result
