@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-from figures import values  # noqa: E402
+from figures import BadRun, need, values  # noqa: E402
 
 TOLERANCE_MV = 0.15
 
@@ -25,13 +25,14 @@ def compare(folder):
     for sample in samples:
         trim = values((sample / "post.log").read_text())
         calibrate = values((folder / "calibrate" / sample.name / "post.log").read_text())
-        code = int(calibrate["code"])
-        predicted = trim[f"vth_code{code:02d}_mv"]
-        untrimmed = calibrate["vth_mv"] - (code - 31.25) * trim["step_mv"]
-        same = code == int(trim["search_code"]) and abs(predicted - calibrate["vth_mv"]) <= TOLERANCE_MV
+        code, searched = int(need(calibrate, "code")), int(need(trim, "search_code"))
+        measured = need(calibrate, "vth_mv")
+        predicted = need(trim, f"vth_code{code:02d}_mv")
+        untrimmed = measured - (code - 31.25) * need(trim, "step_mv")
+        same = code == searched and abs(predicted - measured) <= TOLERANCE_MV
         failures += not same
-        lines.append(f"| {sample.name.rsplit('_', 1)[1]} | {int(trim['search_code'])} | {code} | {predicted:.3f} | "
-                     f"{calibrate['vth_mv']:.3f} | {trim['untrimmed_mv']:.3f} | {untrimmed:.3f} |")
+        lines.append(f"| {sample.name.rsplit('_', 1)[1]} | {searched} | {code} | {predicted:.3f} | "
+                     f"{measured:.3f} | {need(trim, 'untrimmed_mv'):.3f} | {untrimmed:.3f} |")
     print("\n".join(lines))
     print(f"{len(samples) - failures} passed, {failures} failed")
     return 1 if failures else 0
@@ -40,4 +41,7 @@ def compare(folder):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         raise SystemExit("usage: seed_check.py SPEC_FOLDER")
-    sys.exit(compare(Path(sys.argv[1])))
+    try:
+        sys.exit(compare(Path(sys.argv[1])))
+    except (OSError, BadRun) as error:
+        raise SystemExit(f"seed_check: {error}")
