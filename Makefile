@@ -11,9 +11,9 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all calibrate check test test-probe test-figures signoff pending seed-check clean
+.PHONY: all layout calibrate check test test-probe test-figures test-noise signoff pending seed-check noise-parts clean
 
-all: $(COSIM) $(CALTOP) $(PROBE)
+all: $(COSIM) $(CALTOP) $(PROBE) layout
 
 # ------------------------------------------------------------------------------
 # Co-simulation models
@@ -37,6 +37,18 @@ $(PROBE): $(ENGINES)
 	$(call vlnggen,vlnggen/probe,$(ENGINES),$@)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+GDS     := $(BUILD)/gds/preamp.gds $(BUILD)/gds/latch.gds
+PYTHON_EXE ?= python3
+
+layout: $(GDS)
+
+$(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
+	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
@@ -44,13 +56,16 @@ $(PROBE): $(ENGINES)
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: test-probe test-figures
+test: test-probe test-figures test-noise
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
 
 test-figures:
 	python3 -m pytest -q tests/figures
+
+test-noise:
+	python3 -m pytest -q tests/noise
 
 signoff: all
 	signoff run $(CONFIG)
@@ -67,6 +82,28 @@ check: all test signoff pending
 seed-check: all
 	-signoff sim $(CONFIG) trim calibrate --corner tt --samples 2
 	python3 tests/seed_check.py $(BUILD)/signoff/chukar.sim.trim+calibrate/spec
+
+# ------------------------------------------------------------------------------
+# Recorded sweeps outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: ripple-phase crossings
+
+SWEEP_JOBS    ?= 6
+SWEEP_OPTIONS ?=
+
+# calibrate over 16 ripple phases on each corner's worst seed
+ripple-phase: all
+	python3 bench/sweep/ripple_phase.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/ripple_phase $(SWEEP_OPTIONS)
+
+# trim, delay, function and calibrate at the range crossings
+crossings: all
+	python3 bench/sweep/crossings.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/crossings $(SWEEP_OPTIONS)
+
+# noise of the ff_hot noise bench by device (recorded in doc/)
+noise-parts: all
+	-signoff sim $(CONFIG) noise --corner ff_hot --out $(BUILD)/noise-parts
+	python3 bench/noise_parts.py $(BUILD)/noise-parts/spec/noise/ff_hot
 
 clean:
 	rm -rf $(BUILD)

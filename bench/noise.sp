@@ -5,7 +5,7 @@ chukar noise: preamp output noise over its gain
 
 xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out outb chukar
 
-.include ../spice/chukar.spice
+.include cells.inc
 .include fixture.inc
 .include forced.inc
 

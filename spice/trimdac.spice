@@ -16,24 +16,6 @@ cw1      tail   vss   0.5f
 .ends trimdac_sink
 
 * ==============================================================================
-* Common-mode sink
-* ==============================================================================
-
-* One 88-finger pair in place of 88 units, because the common-mode current
-* needs no match. Unit-wide fingers keep the narrow-width threshold of the
-* units, but the PDK scales its corner threshold shift with total width, so
-* this sink runs up to about 9 % off the units' ratio at ss and ff.
-
-.subckt trimdac_cm vss vbn vbc out
-
-xsink    tail   vbn   vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=20   nf=88 ad=12.8 as=13.1 pd=114 ps=116 $ 88 unit fingers, 4.1 uA
-xcasc    out    vbc   tail  vss  sky130_fd_pr__nfet_01v8     w=37   l=4    nf=88 ad=5.4 as=5.5 pd=86  ps=87  $ 88 unit cascode fingers
-
-cw1      tail   vss   2f
-
-.ends trimdac_cm
-
-* ==============================================================================
 * Steered unit
 * ==============================================================================
 
@@ -270,22 +252,18 @@ xunit5_31   vss vbn ibdac bit5 bit5_bar auxp auxn trimdac_unit
 xhalf    vss vbn ibdac cal_true cal_bar auxn auxp trimdac_half
 
 * ------------------------------------------------------------------------------
-* Common-mode sinks
-* ------------------------------------------------------------------------------
-
-* auxp and auxn, 88 units each
-xcmp     vss vbn ibdac auxp trimdac_cm
-
-xcmn     vss vbn ibdac auxn trimdac_cm
-
-* ------------------------------------------------------------------------------
 * Loads and filter
 * ------------------------------------------------------------------------------
 
-* The filter capacitors return to vdd, as the resistors do, so that supply
-* ripple moves both auxiliary gates together.
-xrp      vdd    auxp  vss        sky130_fd_pr__res_high_po  w=0.35 l=97.3  $ 98 kohm, 4.6 mV a unit
-xrn      vdd    auxn  vss        sky130_fd_pr__res_high_po  w=0.35 l=97.3  $ 98 kohm, 4.6 mV a unit
+* Each auxiliary gate sits on a res_high_po divider whose Thevenin
+* resistance is 105 kohm, 4.9 mV a unit. The lower leg sets the common mode
+* near vdd - 0.55 V in place of a current sink, because a sink in weak
+* inversion made most of the DAC noise. The filter capacitors return to vdd,
+* as the upper legs do, so that supply ripple moves both gates together.
+xrp      vdd    auxp  vss        sky130_fd_pr__res_high_po  w=0.35 l=134.5 $ 135 kohm
+xrn      vdd    auxn  vss        sky130_fd_pr__res_high_po  w=0.35 l=134.5 $ 135 kohm
+xrcmp    auxp   vss   vss        sky130_fd_pr__res_high_po  w=0.35 l=468.3 $ 468 kohm
+xrcmn    auxn   vss   vss        sky130_fd_pr__res_high_po  w=0.35 l=468.3 $ 468 kohm
 xcp      auxp   vdd              sky130_fd_pr__cap_mim_m3_1 w=9.5  l=9.5   $ 250 fF on the node in all
 xcn      auxn   vdd              sky130_fd_pr__cap_mim_m3_1 w=9.5  l=9.5   $ 250 fF on the node in all
 
