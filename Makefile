@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout calibrate check test test-probe test-figures test-noise signoff pending seed-check noise-parts clean
+.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise signoff pending seed-check noise-parts clean
 
 all: $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -45,6 +45,10 @@ PYTHON_EXE ?= python3
 
 layout: $(GDS)
 
+# views committed in doc/
+layout-png: $(GDS)
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds doc preamp latch
+
 $(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
 	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds
 
@@ -67,8 +71,11 @@ test-figures:
 test-noise:
 	python3 -m pytest -q tests/noise
 
+# every configuration in signoff/, the models one last; any FAIL fails
+CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -113,3 +113,33 @@ The first trim bench swept the input with cal high to find the half-unit
 shift and found no crossing, because the input switches tie both preamp
 inputs to vcal in that mode. The shift is now read as the change of the
 preamp split at zero input, divided by the gain of the code-32 sweep.
+
+12 Noise from weak-inversion sinks
+==================================
+
+The noise bench read 289 uV at ff_hot, 4 % inside the row. Broken down by
+generator (``doc/noise.rst``), 122 uV came from the two DAC common-mode
+sinks and 122 uV from the two auxiliary tail sinks, against 201 uV from the
+main pair. Both were current sinks in weak inversion, whose noise current is
+near 2qI, and each reached the output differentially. The DAC common mode
+now comes from res_high_po dividers, and the auxiliary pair's degeneration
+is split about one shared tail, whose noise is common mode. The figure fell
+to 240 uV (schematic, ``signoff sim`` of the noise bench at ff_hot).
+
+13 Larger preamp output capacitors
+==================================
+
+With 62 fF and then 54 fF on each preamp output, the delay bench at ss_cold
+saw no output edge for the 1 mV decision that follows a -300 mV one. The
+outputs sit about 0.9 V apart after a full decision and could not cross back
+within 18 ns. 50 fF still passed (1.06 ns). The capacitors stay at 46 fF, and
+the extra noise margin came from a wider main pair instead.
+
+14 Trim reach after the wider main pair
+=======================================
+
+Doubling the main pair's width raised its gm by about 9 %, and the trim
+reach, which scales as the auxiliary transconductance over the main one,
+fell to 30.2 mV at ss_cold. The DAC's Thevenin resistance went from 98 to
+105 kohm, which brought the reach back to 32.3 mV at ss_cold (schematic,
+nominal devices).
