@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise signoff pending seed-check noise-parts clean
+.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep signoff pending seed-check noise-parts clean
 
 all: $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -60,7 +60,7 @@ $(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: test-probe test-figures test-noise
+test: test-probe test-figures test-noise test-sweep
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
@@ -70,6 +70,9 @@ test-figures:
 
 test-noise:
 	python3 -m pytest -q tests/noise
+
+test-sweep:
+	python3 -m pytest -q tests/sweep
 
 # every configuration in signoff/, the models one last; any FAIL fails
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)

@@ -2,12 +2,13 @@
 * fixture.inc    supply, clock, bias and input drive of chukar
 * ------------------------------------------------------------------------------
 
-* Supply through 2 ohm, with a gated square ripple whose edges sit on the
-* rising clock edges (50 mVpp, 25 MHz, 1 ns edges).
+* Supply through 2 ohm, with a gated square ripple (50 mVpp, 25 MHz, 1 ns
+* edges). A ripple_delay of 9.55n puts its edges on the rising clock edges.
+.param ripple_delay = 9.55n
 vsupply    vdd_source   0            {vdd}
 bripple    vdd_ripple   vdd_source   v = 0.025 * v(ripple_on) * v(ripple_square)
 rsupply    vdd_ripple   vdd          2
-vsquare    ripple_square 0           pulse(-1 1 9.55n 1n 1n 19n 40n)
+vsquare    ripple_square 0           pulse(-1 1 {ripple_delay} 1n 1n 19n 40n)
 
 * Bench current, counted at vdd
 ibias      vdd          ibias        5u

@@ -1,0 +1,4 @@
+[[spec]]
+name   = "reach"
+figure = "trim.reach_mv"
+unit   = "mV"
