@@ -143,3 +143,30 @@ reach, which scales as the auxiliary transconductance over the main one,
 fell to 30.2 mV at ss_cold. The DAC's Thevenin resistance went from 98 to
 105 kohm, which brought the reach back to 32.3 mV at ss_cold (schematic,
 nominal devices).
+
+15 Preamp output wiring against recovery
+========================================
+
+The first preamp drawing had 10.4 fF of wiring on each output, and the
+delay bench at ss_cold gave 20 ns: the 1 mV decision after a -300 mV one came
+out wrong, as in note 13. Magic counted 1.9 fF of met4 over each capacitor's
+bottom plate, and the outputs jogged between layers. The top plate is now
+taken out through one via3 and a small met4 pad, the output columns run on
+met3 straight under the load terminals, and the drains use narrow strips,
+which left 4.2 fF a side. With 46 fF capacitors the delay still failed with
+1.5 fF more on each output, so the capacitors are now 40 fF (4.5 um square).
+The extracted preamp then gives 0.80 ns at ss_cold, 0.92 ns with 6 fF more
+on each output, and 215 uV of noise at ff_hot.
+
+16 Preamp layout rule slips
+===========================
+
+The first drawings broke a few rules that the shapes alone did not show.
+Active and dummy diffusion islands 0.27 um apart left a 0.02 um nsdm gap,
+so one nsdm and one lvtn box now cover each pair. Guard rings 0.5 um apart
+left a 0.25 um psdm gap, so rings are 0.65 um apart or abut. Corner licons of
+a ring had no li1 end enclosure (li.5), so ring licons stay within each
+side's inner span. Track centres on a 0.0025 um grid put tracks and vias on
+different grids (m2.4), so every centre is snapped to 0.005 um. Two LVS
+slips, a source strip cut off by a shortened li1 and the srcp drop landing on
+the tail ring's met1, were found by signoff's LVS and moved.

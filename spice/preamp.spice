@@ -24,19 +24,34 @@ xm4   outp  auxn  srcn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 a
 
 * Degeneration sets gm' near gm/8 and keeps the pair linear over +-290 mV.
 * It is split about one shared tail, so the tail noise stays common mode.
-xr3a  srcp  auxtail vss sky130_fd_pr__res_high_po w=0.35 l=28.2   $ 28.7 kohm, half of 57 kohm
-xr3b  srcn  auxtail vss sky130_fd_pr__res_high_po w=0.35 l=28.2
+* Each half is three interleaved segments. A segment adds its own head
+* resistance, so three of l=8.755 match one of l=28.2.
+xr3a1 srcp  r3a1    vss sky130_fd_pr__res_high_po w=0.35 l=8.755   $ 28.7 kohm, half of 57 kohm
+xr3a2 r3a1  r3a2    vss sky130_fd_pr__res_high_po w=0.35 l=8.755
+xr3a3 r3a2  auxtail vss sky130_fd_pr__res_high_po w=0.35 l=8.755
+xr3b1 srcn  r3b1    vss sky130_fd_pr__res_high_po w=0.35 l=8.755
+xr3b2 r3b1  r3b2    vss sky130_fd_pr__res_high_po w=0.35 l=8.755
+xr3b3 r3b2  auxtail vss sky130_fd_pr__res_high_po w=0.35 l=8.755
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
-xr1   vdd   outn  vss   sky130_fd_pr__res_high_po w=0.35 l=43.8   $ 44.5 kohm, gain near 8.5
-xr2   vdd   outp  vss   sky130_fd_pr__res_high_po w=0.35 l=43.8
+* five interleaved segments a side, five of l=7.985 match one of l=43.8
+xr1a  vdd   r1a   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985   $ 44.5 kohm, gain near 8.5
+xr1b  r1a   r1b   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr1c  r1b   r1c   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr1d  r1c   r1d   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr1e  r1d   outn  vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr2a  vdd   r2a   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr2b  r2a   r2b   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr2c  r2b   r2c   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr2d  r2c   r2d   vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
+xr2e  r2d   outp  vss   sky130_fd_pr__res_high_po w=0.35 l=7.985
 
 * matched load to vdd, sets the noise bandwidth and eats kickback
-xc1   outn  vdd   sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8   $ 46 fF, noise against 300 mV recovery
-xc2   outp  vdd   sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8
+xc1   outn  vdd   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ 40 fF, noise against 300 mV recovery
+xc2   outp  vdd   sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * ------------------------------------------------------------------------------
 * Tails
@@ -46,18 +61,5 @@ xm5   tail  vbc   ntail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.3
 xm6   ntail vbn   vss   vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=4.35 pd=27.8 ps=34.8
 xm7   auxtail  vbc   nauxtail vss sky130_fd_pr__nfet_01v8 w=13.2 l=1 nf=2 ad=1.91 as=3.83 pd=14.2 ps=28.4   $ 11 uA aux tail
 xm8   nauxtail vbn   vss      vss sky130_fd_pr__nfet_01v8 w=13.2 l=1 nf=2 ad=1.91 as=3.83 pd=14.2 ps=28.4
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw1   tail  vss 4f
-cw2   srcp  vss 2f
-cw3   srcn  vss 2f
-cw9   auxtail vss 2f
-cw4   outp  vss 3f
-cw5   outn  vss 3f
-cw6   ntail vss 1f
-cw7   nauxtail vss 1f
 
 .ends preamp

@@ -1,0 +1,74 @@
+.. ----------------------------------------------------------------------------
+.. faults.rst    planted faults and their recorded runs
+.. ----------------------------------------------------------------------------
+
+==============
+Planted faults
+==============
+
+1 Faults
+========
+
+Each fault is a patch under ``tests/faults`` that signoff applies to a copy
+of the project, never to the product. A circuit fault sits in a block that
+stays schematic, because a drawn block is simulated from its layout and a
+schematic patch there would change LVS alone. The table lists each fault,
+the item that must fail, and the configuration that holds its entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Fault
+     - Slip
+     - Fails
+     - Configuration
+   * - ``dac_reference``
+     - The trim DAC reference holds 64 unit sinks instead of 32, so every
+       steered unit carries half its current.
+     - ``spec:trim_range``
+     - ``signoff/chukar.toml``
+   * - ``switch_control``
+     - The input-switch control chain is one inverter short, so the inputs
+       sit on vcal in operation and are released during calibration.
+     - ``spec:function_corners``
+     - ``signoff/chukar.toml``
+   * - ``crossed_centroid``
+     - Two quarters of the main pair have their gate straps swapped in the
+       layout script.
+     - ``lvs``
+     - ``signoff/preamp.toml``
+
+The last-vote fault of the calibration logic comes with the logic bench and
+is listed in ``signoff/pending``.
+
+2 Recorded runs
+===============
+
+The two circuit faults were applied by hand to a copy of commit 2839c0a and
+run with ``signoff sim`` at tt, schematic netlists, nominal devices. The
+table gives the figures beside those of the same commit without the fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Fault
+     - Figure
+     - Without
+     - With
+   * - ``dac_reference``
+     - ``trim.step_mv``
+     - 1.132 mV
+     - 0.565 mV
+   * - ``dac_reference``
+     - ``trim.reach_mv``
+     - 35.37 mV
+     - 17.66 mV
+   * - ``switch_control``
+     - ``function.errors``
+     - 0 of 20
+     - 10 of 20
+
+The trim step is the slope that the real-number model will take from the
+trim bench, so the DAC fault moves that parameter by the same factor of two.
