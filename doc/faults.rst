@@ -34,8 +34,8 @@ the item that must fail, and the configuration that holds its entry.
      - ``spec:function_corners``
      - ``signoff/chukar.toml``
    * - ``crossed_centroid``
-     - Two quarters of the main pair have their gate straps swapped in the
-       layout script.
+     - Two slots of the main pair's common-centroid array have their gate
+       straps swapped in the layout script.
      - ``lvs``
      - ``signoff/preamp.toml``
 
