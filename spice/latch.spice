@@ -71,22 +71,4 @@ xmo1p  out       qb       vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.
 xmo2n  outb      q        vss       vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ matches xmo1n
 xmo2p  outb      q        vdd       vdd  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ matches xmo1p
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw1   clk_b    vss  1f
-cw2   clk_buf  vss  3f
-cw3   tail     vss  2f
-cw4   dp       vss  1f
-cw5   dn       vss  1f
-cw6   xp       vss  2f
-cw7   xn       vss  2f
-cw8   q        vss  2f
-cw9   qb       vss  2f
-cw10  xp_b     vss  1f
-cw11  xn_b     vss  1f
-cw12  set_n    vss  1f
-cw13  reset_n  vss  1f
-
 .ends latch
