@@ -170,3 +170,26 @@ side's inner span. Track centres on a 0.0025 um grid put tracks and vias on
 different grids (m2.4), so every centre is snapped to 0.005 um. Two LVS
 slips, a source strip cut off by a shortened li1 and the srcp drop landing on
 the tail ring's met1, were found by signoff's LVS and moved.
+
+17 Latch channel routing
+========================
+
+The latch is drawn as a PMOS row in one n-well over an NMOS row in one p+
+ring, with met2 tracks in the channel between them. Placed apart, the two
+rows put risers of mirrored nets (q and qb, xp and xn) in shared columns, and
+the track order became circular. NMOS and PMOS pairs now share aligned
+columns, and the script stops with an error if the track table breaks a
+column crossing. Risers of one net from both rows 0.15 to 0.45 um apart
+failed met1.2 and via.1a_b, so the PMOS riser joins the NMOS one on met1.
+
+18 Extracted latch delay
+========================
+
+With the two NAND gates on opposite sides of the StrongARM, q and qb carried
+about 10 fF each and the extracted delay at ss_cold was 1.66 ns. Both NAND
+gates now sit on one side, so only set_n crosses, and set_n runs between xp
+and xn, which brought their coupling from 2.8 to 1.44 fF. The extracted
+latch gives 1.45 ns at ss_cold against 0.97 ns for the schematic with its
+estimated loads, inside the 4 ns row. clk_buf couples 1.50 fF to xn and
+1.09 fF to xp, because it must lie above both tracks for the reset gates.
+That difference is a fixed offset, which calibration removes.
