@@ -4,7 +4,8 @@
 
 * Supply through 2 ohm, with a gated square ripple (50 mVpp, 25 MHz, 1 ns
 * edges). A ripple_delay of 9.55n puts its edges on the rising clock edges.
-.param ripple_delay = 9.55n
+* The default, 22.5 ns later, is the worst phase of the recorded sweep.
+.param ripple_delay = 32.05n
 vsupply    vdd_source   0            {vdd}
 bripple    vdd_ripple   vdd_source   v = 0.025 * v(ripple_on) * v(ripple_square)
 rsupply    vdd_ripple   vdd          2
