@@ -10,11 +10,13 @@ Same die in trim and calibrate
 ========
 
 ``make seed-check`` ran the trim and calibrate benches on seeds 1 and 2 at
-tt, schematic netlists, and compared them with ``tests/seed_check.py``. The
-table below is its output. The trim code is the code that a search on the
-trim bench's own table ends on, and the trim threshold is that table's entry
-for the calibrated code. The untrimmed offset from calibrate is its residual
-moved back to code 31.25 by the trim bench's step.
+tt and compared them with ``tests/seed_check.py``. The run used commit
+5c3f1cd, with the preamp and latch simulated from their extracted layouts
+and the other blocks as schematics. The table below is its output. The trim
+code is the code that a search on the trim bench's own table ends on, and the
+trim threshold is that table's entry for the calibrated code. The untrimmed
+offset from calibrate is its residual moved back to code 31.25 by the trim
+bench's step.
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +29,22 @@ moved back to code 31.25 by the trim bench's step.
      - Trim untrimmed (mV)
      - Calibrate untrimmed (mV)
    * - 1
-     - 35
-     - 35
-     - -0.507
-     - -0.504
-     - -4.859
-     - -4.757
+     - 36
+     - 36
+     - 0.310
+     - 0.312
+     - -4.601
+     - -4.732
    * - 2
-     - 38
-     - 38
-     - 0.339
-     - 0.344
-     - -7.341
-     - -7.405
+     - 37
+     - 37
+     - -0.098
+     - -0.104
+     - -6.332
+     - -6.399
 
-Both seeds passed. The codes agree, and the thresholds agree within 5 uV,
+Both seeds passed. The codes agree, and the thresholds agree within 6 uV,
 against an 8 uV bisection step in calibrate, so the two decks draw the same
-mismatch. The untrimmed offsets differ by up to 0.1 mV because calibrate
+mismatch. The untrimmed offsets differ by up to 0.13 mV because calibrate
 moves its residual back along a straight line while the trim table holds
 each code's own step.
