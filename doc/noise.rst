@@ -116,7 +116,9 @@ inversion, whose noise current is close to 2qI for the current they carry.
 ==========
 
 The table lists the recorded runs on the way, each a ``signoff sim`` run of
-the named bench on the schematic.
+the named bench, on the schematic up to step 4. Step 6 is ``signoff run`` of
+``signoff/preamp.toml`` at commit 88d9e55, which is the noise row on the
+extracted preamp and latch.
 
 .. list-table::
    :header-rows: 1
@@ -148,8 +150,19 @@ the named bench on the schematic.
      - DAC Thevenin resistance 105 kohm
      - 213.4 uV
      - trim reach 32.3 mV at ss_cold, 39.0 mV at ff_hot
+   * - 5
+     - preamp drawn and extracted, 46 fF
+     - 207.3 uV
+     - delay passed with 1 fF more on each output, failed with 1.5 fF more
+   * - 6
+     - output capacitors 40 fF, preamp and latch extracted
+     - 213.2 uV
+     - delay 0.80 ns at ss_cold with the preamp extracted, 0.92 ns with 6 fF
+       more on each output
 
 The output capacitance is bound by recovery: after a -300 mV decision the
 preamp outputs sit about 0.9 V apart, and at ss_cold they must cross back to
-a 1 mV decision within 18 ns. About 8 fF more per output already breaks it,
-so the extracted outputs must not gain much wiring.
+a 1 mV decision within 18 ns. About 8 fF more per output broke it on the
+schematic, and the first extracted preamp had almost no margin left, so the
+capacitors went down to 40 fF. The extracted figure, 213 uV at ff_hot, stays
+under the 240 uV aim with that margin restored.
