@@ -17,10 +17,9 @@ it over the whole period in 2.5 ns steps at each corner, on the seed with the
 largest untrimmed offset of seeds 1 to 20 there (``trim.untrimmed_mv``). The
 phase is the time from a rising clock edge to the ripple's rising edge.
 
-The recorded run used the schematic netlists of commit 09e1911 (preamp and
-latch without wire loads, 40 fF preamp output capacitors). Its seed scan ran
-on the same tree a few minutes earlier, with 46 fF capacitors, which do not
-bear on the untrimmed offset. Every run printed its figures and none failed.
+The recorded run used commit e7c52a1, with the preamp and latch simulated
+from their extracted layouts and the other blocks as schematics. Every run
+printed its figures and none failed. One calibrate run took 45 to 71 s.
 
 2 Result
 ========
@@ -30,7 +29,7 @@ phase, in uV. The bisection step is 8 uV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14 14 14
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Corner (seed, untrimmed)
      - 0
@@ -41,37 +40,37 @@ phase, in uV. The bisection step is 8 uV.
      - 12.5
      - 15
      - 17.5
-   * - tt (2, -4.97 mV)
+   * - tt (7, -7.67 mV)
+     - 56
+     - 152
+     - 152
+     - 136
+     - 136
+     - 136
+     - 88
+     - 56
+   * - ss_cold (7, -6.37 mV)
      - 16
+     - 112
+     - 112
+     - 112
+     - 88
+     - 104
+     - 48
      - 40
+   * - ff_hot (7, -10.57 mV)
+     - 248
+     - 456
+     - 536
+     - 296
+     - 208
+     - 400
+     - 312
      - 48
-     - 48
-     - 48
-     - 40
-     - 48
-     - 16
-   * - ss_cold (1, -4.79 mV)
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-     - 16
-   * - ff_hot (2, -5.51 mV)
-     - 24
-     - 16
-     - 16
-     - 16
-     - 48
-     - 48
-     - 48
-     - 16
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14 14 14
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Corner
      - 20
@@ -83,38 +82,44 @@ phase, in uV. The bisection step is 8 uV.
      - 35
      - 37.5
    * - tt
-     - 16
-     - 40
-     - 24
-     - 24
      - 48
+     - 176
+     - 176
+     - 144
+     - 136
+     - 112
+     - 112
      - 48
-     - 48
-     - 24
    * - ss_cold
-     - 24
      - 16
-     - 16
-     - 24
-     - 24
-     - 24
-     - 24
+     - 136
+     - 136
+     - 112
+     - 112
+     - 112
+     - 48
      - 16
    * - ff_hot
      - 80
-     - 88
-     - 24
-     - 40
-     - 72
-     - 32
-     - 24
-     - 16
+     - 272
+     - 264
+     - 304
+     - 184
+     - 144
+     - 80
+     - 56
 
-The residual offset stayed between 0.15 and 0.31 mV at every phase. The
-worst shift is 88 uV at 22.5 ns, ff_hot, against the 1 mV row, so the
-supply rejection has wide margin at every phase. The calibrate bench now
-places its ripple at that phase (``ripple_delay`` = 32.05 ns in
+The residual offset stayed between 0.20 and 0.66 mV at every phase. The
+worst shift is 536 uV at 5 ns, ff_hot, against the 1 mV row. The calibrate
+bench now places its ripple at that phase (``ripple_delay`` = 14.55 ns in
 ``bench/fixture.inc``). Shifts of a few bisection steps differ between
 phases 20 ns apart, which should give the same larger shift with odd and
-even decisions exchanged. That spread is the resolution of the measurement,
-not a supply effect.
+even decisions exchanged. Part of that spread is the resolution of the
+measurement.
+
+An earlier run of the same sweep on the schematic netlists of commit 09e1911
+found at most 88 uV, at 22.5 ns and ff_hot. The drawn core responds to ripple
+about six times more than the schematic. The cause was not traced. Its
+wiring is not exactly symmetric (for example 0.22 fF from inp to vdd against
+0.11 fF from inn in the preamp, and the latch's clock buffer couples
+unequally to its two sides). The phase is taken from the extracted run.
