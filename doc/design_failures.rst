@@ -189,7 +189,21 @@ With the two NAND gates on opposite sides of the StrongARM, q and qb carried
 about 10 fF each and the extracted delay at ss_cold was 1.66 ns. Both NAND
 gates now sit on one side, so only set_n crosses, and set_n runs between xp
 and xn, which brought their coupling from 2.8 to 1.44 fF. The extracted
-latch gives 1.45 ns at ss_cold against 0.97 ns for the schematic with its
+latch gave 1.45 ns at ss_cold (``signoff sim`` of the delay bench with the
+preamp still a schematic) against 0.97 ns for the schematic latch with its
 estimated loads, inside the 4 ns row. clk_buf couples 1.50 fF to xn and
 1.09 fF to xp, because it must lie above both tracks for the reset gates.
 That difference is a fixed offset, which calibration removes.
+
+19 Sweep reruns that differed from signoff's own
+================================================
+
+The recorded sweeps rerun signoff's decks with only the seed or the ripple
+delay changed. The first reruns gave another residual than signoff's run of
+the same seed (+0.42 against -0.54 mV), because the .spiceinit was passed by
+a relative path that ngspice resolved from the run folder, so the reruns used
+two threads. The path is now absolute, and a test checks that the setting
+was read. ngspice's notes on stderr also landed inside value lines of the
+trim log, which the figure code then refused. ngspice now runs under
+``stdbuf -oL``, as in signoff's own runs, and a seed rerun reproduces
+signoff's run of that seed exactly.

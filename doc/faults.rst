@@ -72,3 +72,27 @@ table gives the figures beside those of the same commit without the fault.
 
 The trim step is the slope that the real-number model will take from the
 trim bench, so the DAC fault moves that parameter by the same factor of two.
+
+3 CI run
+========
+
+In the CI run of commit a65502c, with the preamp and latch extracted, every
+fault was caught. The table gives the item that failed and its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Fault
+     - Caught by
+     - Figures
+   * - ``dac_reference``
+     - ``spec:trim_range``
+     - reach 14.3 to 15.4 mV at the three corners
+   * - ``switch_control``
+     - ``spec:function_corners``
+     - 10 wrong decisions of 20 at each of the three corners
+   * - ``crossed_centroid``
+     - ``lvs:preamp``
+     - 6 lvt devices in the layout against 4 in the schematic, with inp and
+       inn each on one extra gate

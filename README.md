@@ -33,11 +33,29 @@ The blocks are listed below.
 
 ## 2 Results
 
-The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit CIHASH (`.ci/run` on a clean clone), with the preamp and latch simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Seeded rows cover 20 mismatch seeds at each corner named.
+The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit a65502c (`.ci/run` on a clean clone), with the preamp and latch simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Seeded rows cover 20 mismatch seeds at each corner named.
 
 | row | limit | figure at tt | worst corner | netlist | status |
 |---|---|---|---|---|---|
-RESULTS
+| function_typical | 0 wrong decisions | 0 | 0 at tt | extracted preamp and latch | met |
+| function_corners | 0 wrong decisions | 0 | 0 at every corner | extracted preamp and latch | met |
+| residual_offset | at most 1.5 mV | 0.616 mV, seed 4 | 0.664 mV, ff_hot seed 7 | extracted preamp and latch | met |
+| trim_range | at least 25 mV | 33.3 mV | 31.9 mV, ss_cold | extracted preamp and latch | met |
+| trim_margin | at least 5 mV | 28.3 mV, seed 2 | 26.7 mV, ss_cold seed 11 | extracted preamp and latch | met |
+| decision_delay | at most 4 ns | 1.01 ns | 1.52 ns, ss_cold | extracted preamp and latch | met |
+| ripple_shift | at most 1 mV | 0.208 mV, seed 3 | 0.536 mV, ff_hot seed 7 | extracted preamp and latch | met |
+| noise | at most 300 uV rms | 166 uV (.noise estimate) | 213 uV, ff_hot | extracted preamp and latch | met |
+| cal_time | at most 2500 ns | 1670 ns | 1670 ns at every corner | extracted preamp and latch | met |
+| power | at most 160 uW | 124.9 uW | tt only | extracted preamp and latch | met |
+| agreement | at most 1 code | | | | not built (no model yet) |
+| logic_bench | 0 failed checks | | | | not built |
+| logic_reset | 0 unknown outputs | | | | not built |
+| flow_slack | at least 0 ns | | | | not built |
+| flow_routing | 0 violations | | | | not built |
+| offset_sigma (stretch) | at most 5 mV | 3.02 mV (sigma of 20 seeds) | tt only | extracted preamp and latch | met |
+| offset_drift (stretch) | at most 10 uV/C | 6.15 uV/C, seed 7 (10 seeds) | tt only | extracted preamp and latch | met |
+
+signoff's own table prints these rows as "met on the schematic", because bias, inswitch and trimdac are schematics in the same runs. The netlists that each run simulated (`cells.spice` in its run folder) hold the preamp and latch as Magic extracted them.
 
 Open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -45,13 +63,17 @@ The drawn blocks have their own configurations, whose rows and checks are listed
 
 | configuration | checks | row | worst figure | verdict |
 |---|---|---|---|---|
-ANALOG
+| preamp (`signoff/preamp.toml`) | drc, lvs, pex, spec, faults | noise, with preamp and latch extracted | 213 uV at ff_hot (166 at tt, 134 at ss_cold) | SIGNOFF PASS |
+| latch (`signoff/latch.toml`) | drc, lvs, pex, spec | decision_delay, with preamp and latch extracted | 1.52 ns at ss_cold (1.01 at tt, 0.79 at ff_hot) | SIGNOFF PASS |
+| chukar (`signoff/chukar.toml`) | spec, faults | every row above | as above | SIGNOFF OPEN, only the five rows listed in `signoff/pending` |
 
 The seed with the largest untrimmed offset at each corner, from the trim bench of the same CI run, is given below. The seeded rows run every seed, so they include it.
 
 | corner | seed | untrimmed offset |
 |---|---|---|
-SEEDS
+| tt | 7 | -7.67 mV |
+| ss_cold | 7 | -6.37 mV |
+| ff_hot | 7 | -10.58 mV |
 
 ## 3 Layout
 
@@ -59,7 +81,7 @@ SEEDS
 
 | block | size | area | wiring from extraction |
 |---|---|---|---|
-| preamp | 19.4 x 58.7 um | 1137 um² | 76.3 fF |
+| preamp | 19.1 x 59.6 um | 1137 um² | 76.3 fF |
 | latch | 35.7 x 11.1 um | 396 um² | 67.9 fF |
 
 The preamp's main pair is a two-row common-centroid array (ABBA over BAAB) of two-finger units with dummy fingers at the row ends, and the auxiliary pair sits beside it in the same orientation. The loads are interleaved res_high_po segments with dummies at both ends, and the two output capacitors are mirror images. The StrongARM is drawn symmetric about its vertical axis. Every NMOS sits in a p+ guard ring tied to vss and every PMOS in an n-well ringed by n+ tied to vdd, and every port is labelled on metal in the top cell.
@@ -104,4 +126,4 @@ The benches are plain ngspice decks in `bench/`, each fed through a 1 kohm sourc
 
 Three planted faults run in CI as `[[fault]]` entries, described in `doc/faults.rst`: a DAC reference of 64 units (fails trim_range), an input-switch control chain one inverter short (fails function_corners), and crossed gate straps in the preamp's common-centroid array (fails the preamp's LVS). Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
 
-CITIME
+The CI run of commit a65502c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1126 s. Of that, `signoff run` took about 20 s on each analog configuration and 1015 s for the 142 simulations of chukar, plus 55 s for the two circuit faults. One calibrate run took 41 to 72 s of analysis CPU time, against the 2.5 minute cap.
