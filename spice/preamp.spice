@@ -22,7 +22,7 @@ xm2b  outp  inn   tail  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 a
 xm3   outn  auxp  srcp  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ wide, keeps Vds above 0.25 V at the end codes
 xm4   outp  auxn  srcn  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* Degeneration sets gm' near gm/8 and keeps the pair linear over +-290 mV.
+* Degeneration sets gm' near gm/8 and keeps the pair linear over +-310 mV.
 * It is split about one shared tail, so the tail noise stays common mode.
 * Each half is three interleaved segments. A segment adds its own head
 * resistance, so three of l=8.755 match one of l=28.2.

@@ -7,7 +7,7 @@ import argparse
 import sys
 import tomllib
 
-from judge import bound_text, load_rows, meets, rows_for, scanned_offsets, worst_seed
+from judge import bound_text, load_rows, meets, rows_for, scan_worst_seeds
 from runs import (ROOT, Rerun, SweepError, deck_param, fresh_folder, init_folder, run_all, run_figures,
                   sample_folder, signoff_sim, spice_number, timing_lines)
 
@@ -106,12 +106,7 @@ def main(argv):
     # calibrate on the worst seed of the nearest locked corner
     if "calibrate" in benches:
         locked = sorted({CASES[case] for case in cases})
-        scan = signoff_sim(LOCKED, ["trim"], locked, args.samples, args.jobs, out / "seeds")
-        seeds = {}
-        for corner in locked:
-            offsets = scanned_offsets(scan, corner, args.samples)
-            seeds[corner] = worst_seed(offsets)
-            print(f"{corner}: seed {seeds[corner]} of {args.samples}, untrimmed {offsets[seeds[corner]]:.3f} mV")
+        seeds = scan_worst_seeds(LOCKED, locked, args.samples, args.jobs, out / "seeds")
 
         templates = signoff_sim(CONFIG, ["calibrate"], cases, TEMPLATE_SAMPLES, args.jobs, out / "templates")
         init = init_folder(out / "templates" / "spice" / ".spiceinit", out / "spice")

@@ -6,7 +6,7 @@ import math
 import tomllib
 from pathlib import Path
 
-from runs import SweepError, run_figures, sample_folder
+from runs import SweepError, run_figures, sample_folder, signoff_sim
 
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "chukar.limits.toml"
 
@@ -30,6 +30,18 @@ def scanned_offsets(spec, corner, samples):
     """untrimmed_mv of seeds 1 to samples from the trim runs of one corner."""
     return {seed: run_figures(sample_folder(spec, "trim", corner, seed), "trim", ["untrimmed_mv"])["untrimmed_mv"]
             for seed in range(1, samples + 1)}
+
+
+def scan_worst_seeds(config, corners, samples, jobs, out):
+    """Runs the trim bench on seeds 1 to samples at each corner and returns
+    the worst seed of each, printing it with its offset."""
+    scan = signoff_sim(config, ["trim"], corners, samples, jobs, out)
+    seeds = {}
+    for corner in corners:
+        offsets = scanned_offsets(scan, corner, samples)
+        seeds[corner] = worst_seed(offsets)
+        print(f"{corner}: seed {seeds[corner]} of {samples}, untrimmed {offsets[seeds[corner]]:.3f} mV")
+    return seeds
 
 
 def worst_phase(rows):

@@ -7,7 +7,7 @@ import argparse
 import csv
 import sys
 
-from judge import scanned_offsets, worst_phase, worst_seed
+from judge import scan_worst_seeds, worst_phase
 from runs import (ROOT, Rerun, SweepError, deck_param, fresh_folder, init_folder, run_all, run_figures,
                   sample_folder, signoff_sim, timing_lines)
 
@@ -60,12 +60,7 @@ def main(argv):
     if args.seed:
         seeds = {corner: args.seed for corner in corners}
     else:
-        scan = signoff_sim(CONFIG, ["trim"], corners, args.samples, args.jobs, out / "seeds")
-        seeds = {}
-        for corner in corners:
-            offsets = scanned_offsets(scan, corner, args.samples)
-            seeds[corner] = worst_seed(offsets)
-            print(f"{corner}: seed {seeds[corner]} of {args.samples}, untrimmed {offsets[seeds[corner]]:.3f} mV")
+        seeds = scan_worst_seeds(CONFIG, corners, args.samples, args.jobs, out / "seeds")
 
     # decks from signoff, reruns from ngspice
     templates = signoff_sim(CONFIG, ["calibrate"], corners, TEMPLATE_SAMPLES, args.jobs, out / "templates")
