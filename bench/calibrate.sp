@@ -3,11 +3,15 @@ chukar calibrate: power-up calibration, residual offset and ripple shift
 * calibrate.sp    whole circuit with logic, one die per seed
 * ------------------------------------------------------------------------------
 
+* bench/calibrate.py fills in the corner header and the cells, so that the
+* extracted blocks are the only definitions that reach ngspice.
+.include @HEADER@
 xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out outb chukar
 
-.include cells.inc
-.include fixture.inc
-.include digital.inc
+.include @ROOT@/spice/chukar.spice
+.include @NETLIST@
+.include @ROOT@/bench/fixture.inc
+.include @ROOT@/bench/digital.inc
 
 .param vcm = 0.9
 .param lsb = 8u

@@ -1,0 +1,5 @@
+deck without the netlist
+xdut vdd 0 inp inn out top
+.include top.spice
+.include preamp_schematic.spice
+.end

@@ -1,0 +1,4 @@
+template deck without the root marker
+.include @HEADER@
+.include @NETLIST@
+.end
