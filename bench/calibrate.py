@@ -230,8 +230,12 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     decks = {"sweep.sp": "calibrate_sweep.sp", "run.sp": "calibrate.sp"}
     cells = []
+    # by name where signoff put them beside the decks, so that a copy of the
+    # folder is a die of its own
+    header_name = header.name if header.parent == folder else header
+    netlist_name = netlist.name if netlist.parent == folder else netlist
     for deck, template in decks.items():
-        (folder / deck).write_text(render(ROOT / "bench" / template, header, netlist, vcm))
+        (folder / deck).write_text(render(ROOT / "bench" / template, header_name, netlist_name, vcm))
         cells = check_cells(folder / deck, netlist)
 
     sweep_text, sweep_cpu = ngspice(folder, "sweep.sp", "sweep.log", cells)

@@ -12,6 +12,7 @@ xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out ou
 .include probe.inc
 
 .param vcm = 0.9
+.param overdrive = 1m
 vripple_on ripple_on    0            0
 
 * ------------------------------------------------------------------------------
@@ -19,14 +20,14 @@ vripple_on ripple_on    0            0
 * ------------------------------------------------------------------------------
 
 * Engine a bisects the threshold on the edges from 50 to 330 ns. The offset
-* then steps 2 ns after each edge: -300 mV decided at 370 ns, +1 mV at 390 ns,
-* +300 mV at 410 ns and -1 mV at 430 ns.
+* then steps 2 ns after each edge: -300 mV decided at 370 ns, +overdrive at
+* 390 ns, +300 mV at 410 ns and -overdrive at 430 ns.
 vgo_a      go_a         0            pwl(0 0 55n 0 55.1n {vdd})
 vgo_b      go_b         0            0
 abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 
-voffset    offset       0            pwl(0 0 352n 0 352.1n -0.3 372n -0.3 372.1n 1m
-+                                        392n 1m 392.1n 0.3 412n 0.3 412.1n -1m)
+voffset    offset       0            pwl(0 0 352n 0 352.1n -0.3 372n -0.3 372.1n {overdrive}
++                                        392n {overdrive} 392.1n 0.3 412n 0.3 412.1n {-overdrive})
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -79,6 +79,8 @@ def calibrate(found, text, vdd, ripple_pp=0.05):
         "code": code,
         "done_ns": (need(found, "t_done") - need(found, "t_release")) * 1e9,
         "ripple_shift_mv": worst_magnitude(need(found, "shift_first"), need(found, "shift_second")) * 1e3,
+        "shift_first_mv": need(found, "shift_first") * 1e3,
+        "shift_second_mv": need(found, "shift_second") * 1e3,
         "cpu_s": cpu_seconds(text),
     }
 

@@ -22,6 +22,7 @@ from figures import BadRun, need, values  # noqa: E402
 BENCHES = ROOT / "signoff" / "chukar.toml"
 MARKER = ".sweep"
 THREADS = "set num_threads=1"
+HEADER = "header.spice"
 NGSPICE_ERROR = re.compile(r"^\s*(?:error|fatal)\b", re.I)
 
 
@@ -185,13 +186,22 @@ def init_folder(spiceinit, folder):
 
 
 def prepare(rerun):
+    """The rerun's folder. A command bench's deck includes the corner header
+    that signoff put beside it, and the seed is changed there."""
     rerun.folder.mkdir(parents=True, exist_ok=True)
     for source in rerun.template.iterdir():
         if source.is_file() and source.name != "run.sp" and not source.name.startswith(("run.log", "post.log")):
             shutil.copy2(source, rerun.folder / source.name)
-    deck = edit_deck((rerun.template / "run.sp").read_text(), rerun.seed, rerun.params)
+    deck = (rerun.template / "run.sp").read_text()
+    header = rerun.folder / HEADER
+    if re.search(rf"^\.include {re.escape(HEADER)}\s*$", deck, re.M):
+        text = edit_deck(header.read_text(), rerun.seed)
+        header.write_text(text)
+        deck = edit_deck(deck, None, rerun.params)
+    else:
+        deck = text = edit_deck(deck, rerun.seed, rerun.params)
     (rerun.folder / "run.sp").write_text(deck)
-    return spice_number(deck_param(deck, "vdd"))
+    return spice_number(deck_param(text, "vdd"))
 
 
 def execute(rerun, init):
@@ -202,6 +212,9 @@ def execute(rerun, init):
 
     # ngspice writes its notes to stderr unbuffered, so without line-buffered
     # stdout they land inside the value lines of the shared log.
+    # a command bench's folder carries its own .spiceinit
+    if (rerun.folder / ".spiceinit").exists():
+        init = rerun.folder
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
     start = time.monotonic()
     with open(rerun.folder / "run.log", "w") as log:

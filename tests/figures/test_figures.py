@@ -46,14 +46,16 @@ def test_need_refuses_missing_and_garbled():
 # Calibrate
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", ["calibrate_first_worse.log", "calibrate_second_worse.log"])
-def test_calibrate_known_answer_both_orders(case):
+@pytest.mark.parametrize("case, first, second", [("calibrate_first_worse.log", -0.64, 0.24),
+                                                 ("calibrate_second_worse.log", 0.24, -0.64)])
+def test_calibrate_known_answer_both_orders(case, first, second):
     result = figures.calibrate(*read(case), VDD)
     assert result["residual_mv"] == pytest.approx(0.28)
     assert result["vth_mv"] == pytest.approx(-0.28)
     assert result["code"] == 45
     assert result["done_ns"] == pytest.approx(1670.25)
     assert result["ripple_shift_mv"] == pytest.approx(0.64)
+    assert (result["shift_first_mv"], result["shift_second_mv"]) == pytest.approx((first, second))
     assert result["cpu_s"] == pytest.approx(41.617)
 
 

@@ -146,6 +146,19 @@ def test_rerun_edits_deck_and_reads_figures(tmp_path, monkeypatch):
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a tool of the machine image")
+def test_rerun_of_a_command_folder_seeds_its_header(tmp_path):
+    init = runs.init_folder(None, tmp_path / "spice")
+    job = rerun(tmp_path, "template_command", seed=5, params={"ripple_delay": "14.55n"})
+    runs.run_all([job], init, 1)
+    assert ".option seed=5" in (job.folder / "header.spice").read_text()
+    assert ".option seed=1" in (CASES / "template_command" / "header.spice").read_text()
+    log = (job.folder / "run.log").read_text()
+    # ten digits: the folder's own .spiceinit was read
+    assert "v(delay) = 1.4550000000e+01" in log and "threads = 1\n" in log
+    assert runs.read_figures(job.folder / "post.log", ["code"])["code"] == 33
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a tool of the machine image")
 def test_failed_or_silent_runs_fail_loudly(tmp_path):
     init = runs.init_folder(None, tmp_path / "spice")
     jobs = [rerun(tmp_path, "template_broken"), rerun(tmp_path, "template_silent"), rerun(tmp_path, "template_absent")]

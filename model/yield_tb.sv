@@ -1,0 +1,150 @@
+// -----------------------------------------------------------------------------
+// yield_tb.sv    trim-coverage yield over drawn dies, noise on
+// -----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module yield_tb;
+
+    localparam real PERIOD      = 20.0;
+    localparam int  CYCLE_LIMIT = 200;
+    localparam int  CODES       = 64;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       dec_three;
+    logic       dec_one;
+    logic [5:0] trim_three;
+    logic [5:0] trim_one;
+    logic       cal_three;
+    logic       cal_one;
+    logic       done_three;
+    logic       done_one;
+    real        inp = 0.9;
+    real        inn = 0.9;
+    real        vdd = 1.8;
+
+    // -------------------------------------------------------------------------
+    // Two dies alike, three votes a bit and one
+    // -------------------------------------------------------------------------
+
+    chukar_model model_three (
+        .clk  (clk),
+        .inp  (inp),
+        .inn  (inn),
+        .vdd  (vdd),
+        .trim (trim_three),
+        .cal  (cal_three),
+        .out  (dec_three)
+    );
+
+    chukar_cal #(.VOTES(3)) logic_three (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .dec   (dec_three),
+        .trim  (trim_three),
+        .cal   (cal_three),
+        .done  (done_three)
+    );
+
+    chukar_model model_one (
+        .clk  (clk),
+        .inp  (inp),
+        .inn  (inn),
+        .vdd  (vdd),
+        .trim (trim_one),
+        .cal  (cal_one),
+        .out  (dec_one)
+    );
+
+    chukar_cal #(.VOTES(1)) logic_one (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .dec   (dec_one),
+        .trim  (trim_one),
+        .cal   (cal_one),
+        .done  (done_one)
+    );
+
+    initial begin
+        #(PERIOD / 2);
+        forever #(PERIOD / 2) clk = ~clk;
+    end
+
+    // -------------------------------------------------------------------------
+    // Draws
+    // -------------------------------------------------------------------------
+
+    // Each line of the draw file holds the untrimmed offset, the step, a
+    // noise seed and the 64 code deviations of the die, in volts at the input.
+    task automatic set_die(input real offset, input real step, input int seed, input real deviation [CODES]);
+        model_three.offset = offset;
+        model_one.offset   = offset;
+        model_three.aux_step = -step / model_three.gain_ratio;
+        model_one.aux_step   = -step / model_one.gain_ratio;
+        for (int code = 0; code < CODES; code++) begin
+            model_three.deviation[code] = -deviation[code] / model_three.gain_ratio;
+            model_one.deviation[code]   = -deviation[code] / model_one.gain_ratio;
+        end
+        model_three.seed = seed;
+        model_one.seed   = seed + 1000003;
+    endtask
+
+    initial begin
+        string path;
+        string draws;
+        int    file;
+        int    draw;
+        int    seed;
+        real   offset;
+        real   step;
+        real   deviation [CODES];
+
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "yield_tb: no +parameters=FILE");
+        if (!$value$plusargs("draws=%s", draws))
+            $fatal(1, "yield_tb: no +draws=FILE");
+        model_three.read_parameters(path);
+        model_one.read_parameters(path);
+        vdd = model_three.vdd_nominal;
+
+        file = $fopen(draws, "r");
+        if (file == 0)
+            $fatal(1, "yield_tb: cannot open %s", draws);
+
+        draw = 0;
+        while ($fscanf(file, "%f %f %d", offset, step, seed) == 3) begin
+            for (int code = 0; code < CODES; code++)
+                if ($fscanf(file, "%f", deviation[code]) != 1)
+                    $fatal(1, "yield_tb: draw %0d has no deviation for code %0d", draw, code);
+            set_die(offset, step, seed, deviation);
+
+            // reset, then both searches to done
+            rst_n = 1'b0;
+            repeat (2) @(posedge clk);
+            #1 rst_n = 1'b1;
+            fork
+                wait (done_three && done_one);
+                begin
+                    repeat (CYCLE_LIMIT) @(posedge clk);
+                    $fatal(1, "yield_tb: draw %0d did not finish within %0d cycles", draw, CYCLE_LIMIT);
+                end
+            join_any
+            disable fork;
+
+            $display("draw %0d offset %.6e margin %.6e residual_three %.6e residual_one %.6e code_three %0d code_one %0d",
+                     draw, offset,
+                     (model_three.threshold(63, 1'b0) < -model_three.threshold(0, 1'b0)
+                          ? model_three.threshold(63, 1'b0) : -model_three.threshold(0, 1'b0)),
+                     model_three.threshold(trim_three, 1'b0), model_one.threshold(trim_one, 1'b0),
+                     trim_three, trim_one);
+            draw++;
+        end
+        if (!$feof(file))
+            $fatal(1, "yield_tb: unreadable draw %0d", draw);
+        $fclose(file);
+        $display("draws = %0d", draw);
+        $finish;
+    end
+
+endmodule
