@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate signoff pending seed-check noise-parts clean
+.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic signoff pending seed-check noise-parts clean
 
 all: $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -60,7 +60,7 @@ $(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: test-probe test-figures test-noise test-sweep test-calibrate
+test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
@@ -76,6 +76,12 @@ test-sweep:
 
 test-calibrate:
 	python3 -m pytest -q tests/calibrate
+
+test-model:
+	python3 -m pytest -q tests/model
+
+test-logic:
+	python3 -m pytest -q tests/logic
 
 # every configuration in signoff/, the models one last; any FAIL fails
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
@@ -117,6 +123,24 @@ crossings: all
 noise-parts: all
 	-signoff sim $(CONFIG) noise --corner ff_hot --out $(BUILD)/noise-parts
 	python3 bench/noise_parts.py $(BUILD)/noise-parts/spec/noise/ff_hot
+
+# ------------------------------------------------------------------------------
+# Model records outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: model-parameters yield ramp plots
+
+# model/params from trim, calibrate, delay and noise runs (committed)
+model-parameters: all
+	python3 model/parameters.py --jobs $(SWEEP_JOBS) --out $(BUILD)/model-parameters $(SWEEP_OPTIONS)
+
+# 1,000 drawn dies a corner, noise on (recorded in doc/)
+yield:
+	python3 model/records.py yield --out $(BUILD)/records
+
+# 10-bit ramp conversions a corner, without and with ripple (recorded in doc/)
+ramp:
+	python3 model/records.py ramp --out $(BUILD)/records
 
 clean:
 	rm -rf $(BUILD)

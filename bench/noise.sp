@@ -25,6 +25,8 @@ ac dec 10 1k 10k
 let split = mag(v(xdut.outp) - v(xdut.outn))
 meas ac gain find split at = 1k
 noise v(xdut.outp, xdut.outn) vdiff dec 20 1k 10G
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print onoise_total
 .endc

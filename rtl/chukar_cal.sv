@@ -2,7 +2,11 @@
 // chukar_cal.sv    power-up offset calibration sequencer
 // -----------------------------------------------------------------------------
 
-module chukar_cal (
+// VOTES is 3 in the product. The model's yield record also builds it with
+// one vote a bit, to show what the vote buys.
+module chukar_cal #(
+    parameter int VOTES = 3
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
@@ -18,7 +22,8 @@ module chukar_cal (
     localparam logic [3:0] SETTLE_CYCLES = 4'd8;
     localparam logic [3:0] FINISH_CYCLES = 4'd10;
     localparam logic [3:0] LSB_WAIT      = 4'd5;
-    localparam logic [3:0] VOTES         = 4'd3;
+    localparam logic [3:0] VOTE_CYCLES   = 4'(VOTES);
+    localparam logic [2:0] MAJORITY      = 3'(VOTES / 2);
 
     typedef enum logic [2:0] {
         IDLE,
@@ -66,9 +71,9 @@ module chukar_cal (
     logic       keep;
 
     assign bit_wait   = LSB_WAIT + {1'b0, position};
-    assign early_vote = (count > bit_wait) && (count < bit_wait + VOTES);
-    assign last_vote  = (count == bit_wait + VOTES);
-    assign keep       = (ones == 2'd2) || (ones == 2'd1 && decision);
+    assign early_vote = (count > bit_wait) && (count < bit_wait + VOTE_CYCLES);
+    assign last_vote  = (count == bit_wait + VOTE_CYCLES);
+    assign keep       = ({1'b0, ones} + {2'b0, decision}) > MAJORITY;
 
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
