@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic signoff pending seed-check noise-parts clean
+.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow flow signoff pending seed-check noise-parts clean
 
 all: $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -60,7 +60,7 @@ $(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic
+test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
@@ -82,6 +82,13 @@ test-model:
 
 test-logic:
 	python3 -m pytest -q tests/logic
+
+test-flow:
+	python3 -m pytest -q tests/flow
+
+# chukar_cal through ORFS to 6_final.odb, with its two figures
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # every configuration in signoff/, the models one last; any FAIL fails
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
