@@ -78,8 +78,9 @@ module chukar_model (
     // Parameter file
     // -------------------------------------------------------------------------
 
-    // Lines of 'name value'. A name that the model does not carry, or a
-    // line that does not read as one, stops the simulation.
+    // Lines of 'name value', and comments from '#'. A name that the model
+    // does not carry, or a line that does not read as one, stops the
+    // simulation.
     task automatic read_parameters(input string path);
         int    file;
         int    index;
@@ -91,6 +92,8 @@ module chukar_model (
         if (file == 0)
             $fatal(1, "chukar_model: cannot open %s", path);
         while ($fgets(line, file) > 0) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
+                continue;
             if ($sscanf(line, "%s %f", name, value) != 2)
                 $fatal(1, "chukar_model: %s: unreadable line '%s'", path, line);
             if ($sscanf(name, "deviation_%d", index) == 1) begin

@@ -95,7 +95,7 @@ module ramp_tb;
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "ramp_tb: no +parameters=FILE");
         if (!$value$plusargs("levels=%d", levels_per_code))
-            levels_per_code = 8;
+            levels_per_code = 32;
         if (!$value$plusargs("repeats=%d", repeats))
             repeats = 64;
         model.read_parameters(path);

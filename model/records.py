@@ -20,12 +20,13 @@ PARAMS = ROOT / "model" / "params"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CODES = 64
 FULL_SCALE = 1024
+EDGE_CODES = 8
 RESIDUAL_LIMIT = 1.5e-3
 MARGIN_LIMIT = 5e-3
 SOURCES = {"yield": ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/yield_tb.sv"],
            "ramp": ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/ramp_tb.sv"]}
 DRAW = re.compile(r"^draw (\d+) offset (\S+) margin (\S+) residual_three (\S+) residual_one (\S+) "
-                  r"code_three (\d+) code_one (\d+)$")
+                  r"code_three (\d+) code_one (\d+) ideal (\d+)$")
 
 
 class RecordError(Exception):
@@ -86,7 +87,8 @@ def yield_figures(text, expected):
         try:
             if match:
                 rows.append({"offset": float(match[2]), "margin": float(match[3]),
-                             "residual_three": float(match[4]), "residual_one": float(match[5])})
+                             "residual_three": float(match[4]), "residual_one": float(match[5]),
+                             "code_three": int(match[6]), "code_one": int(match[7]), "ideal": int(match[8])})
             elif re.match(r"draw \d", line):
                 raise ValueError
         except ValueError:
@@ -102,13 +104,15 @@ def yield_figures(text, expected):
         "one_vote_residual_fraction": sum(abs(row["residual_one"]) <= RESIDUAL_LIMIT for row in rows) / count,
         "worst_residual_mv": max(abs(row["residual_three"]) for row in rows) * 1e3,
         "worst_one_vote_residual_mv": max(abs(row["residual_one"]) for row in rows) * 1e3,
+        "ideal_code_fraction": sum(row["code_three"] == row["ideal"] for row in rows) / count,
+        "one_vote_ideal_code_fraction": sum(row["code_one"] == row["ideal"] for row in rows) / count,
     }
 
 
 def ramp_figures(text):
     """DNL, INL, missing codes and transition noise from ramp_tb's lines.
-    DNL and INL are by code density over codes 1 to 1022, INL through the
-    end points. The transition noise is the rms over levels of the sigma of
+    DNL and INL are by code density over the codes clear of the calibrated
+    offset at either end (8 to 1015), INL through the end points. The transition noise is the rms over levels of the sigma of
     repeated codes at one level, in LSB."""
     density = [0] * FULL_SCALE
     repeats = {}
@@ -128,7 +132,7 @@ def ramp_figures(text):
             raise RecordError(f"unreadable line: {line.strip()}") from None
     if not finished:
         raise RecordError("the ramp bench did not finish")
-    inner = density[1:FULL_SCALE - 1]
+    inner = density[EDGE_CODES:FULL_SCALE - EDGE_CODES]
     if sum(inner) == 0 or len(repeats) == 0:
         raise RecordError("the ramp bench reported no conversions")
     mean = sum(inner) / len(inner)
@@ -155,6 +159,7 @@ def ramp_figures(text):
 # ------------------------------------------------------------------------------
 
 def icarus(kind, folder, arguments):
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     build = subprocess.run(["iverilog", "-g2012", "-s", f"{kind}_tb", "-o", str(folder / f"{kind}.vvp"),
                             *(str(ROOT / source) for source in SOURCES[kind])], capture_output=True, text=True)
@@ -192,7 +197,7 @@ def run_ramp(corner, out, levels, repeats, ripple):
     with open(out / f"ramp_{name}.csv", "w") as stream:
         stream.write("code,dnl_lsb,inl_lsb\n")
         for index, (step, level) in enumerate(zip(dnl, inl)):
-            stream.write(f"{index + 1},{step:.5f},{level:.5f}\n")
+            stream.write(f"{index + EDGE_CODES},{step:.5f},{level:.5f}\n")
     return figures
 
 
@@ -202,7 +207,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "records")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--draws", type=int, default=1000)
-    parser.add_argument("--levels", type=int, default=8)
+    parser.add_argument("--levels", type=int, default=32)
     parser.add_argument("--repeats", type=int, default=64)
     arguments = parser.parse_args(argv)
 

@@ -77,7 +77,19 @@ module yield_tb;
 
     // Each line of the draw file holds the untrimmed offset, the step, a
     // noise seed and the 64 code deviations of the die, in volts at the input.
-    task automatic set_die(input real offset, input real step, input int seed, input real deviation [CODES]);
+    real deviation [CODES];
+
+    // the code that a noise-free search ends on
+    function automatic int ideal_code();
+        int code;
+        code = 0;
+        for (int position = 5; position >= 0; position--)
+            if (model_three.threshold(code | (1 << position), 1'b1) < 0.0)
+                code = code | (1 << position);
+        return code;
+    endfunction
+
+    task automatic set_die(input real offset, input real step, input int seed);
         model_three.offset = offset;
         model_one.offset   = offset;
         model_three.aux_step = -step / model_three.gain_ratio;
@@ -98,7 +110,6 @@ module yield_tb;
         int    seed;
         real   offset;
         real   step;
-        real   deviation [CODES];
 
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "yield_tb: no +parameters=FILE");
@@ -117,7 +128,7 @@ module yield_tb;
             for (int code = 0; code < CODES; code++)
                 if ($fscanf(file, "%f", deviation[code]) != 1)
                     $fatal(1, "yield_tb: draw %0d has no deviation for code %0d", draw, code);
-            set_die(offset, step, seed, deviation);
+            set_die(offset, step, seed);
 
             // reset, then both searches to done
             rst_n = 1'b0;
@@ -132,12 +143,12 @@ module yield_tb;
             join_any
             disable fork;
 
-            $display("draw %0d offset %.6e margin %.6e residual_three %.6e residual_one %.6e code_three %0d code_one %0d",
+            $display("draw %0d offset %.6e margin %.6e residual_three %.6e residual_one %.6e code_three %0d code_one %0d ideal %0d",
                      draw, offset,
                      (model_three.threshold(63, 1'b0) < -model_three.threshold(0, 1'b0)
                           ? model_three.threshold(63, 1'b0) : -model_three.threshold(0, 1'b0)),
                      model_three.threshold(trim_three, 1'b0), model_one.threshold(trim_one, 1'b0),
-                     trim_three, trim_one);
+                     trim_three, trim_one, ideal_code());
             draw++;
         end
         if (!$feof(file))

@@ -51,3 +51,10 @@ def test_seed_row_missing_code_fails():
     figures = {f"vth_code{code:02d}_mv": float(code) for code in range(63)}
     with pytest.raises(KeyError):
         parameters.seed_row(figures)
+
+
+def test_delay_fit_leaves_out_unresolved_overdrives():
+    level, gain, t0, tau = 0.9, 8.0, 0.7, 0.08
+    delays = {overdrive: t0 + tau * math.log(level / (gain * overdrive)) for overdrive in (1e-3, 4e-3, 16e-3)}
+    delays[0.25e-3] = parameters.WINDOW_NS
+    assert parameters.fit_delay(delays, level, gain) == pytest.approx((t0, tau))

@@ -56,6 +56,8 @@ def test_yield_known_fractions():
     assert figures["one_vote_residual_fraction"] == pytest.approx(0.25)
     assert figures["worst_residual_mv"] == pytest.approx(1.6)
     assert figures["worst_one_vote_residual_mv"] == pytest.approx(2.0)
+    assert figures["ideal_code_fraction"] == pytest.approx(0.75)
+    assert figures["one_vote_ideal_code_fraction"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("case", ["yield_short.log", "yield_garbled.log"])
@@ -81,7 +83,8 @@ def test_ramp_known_dnl_inl_and_noise():
     assert figures["dnl_max_lsb"] == pytest.approx(1.0)
     assert figures["dnl_min_lsb"] == pytest.approx(-1.0)
     assert figures["inl_max_lsb"] == pytest.approx(1.0)
-    assert inl[99] == pytest.approx(1.0) and inl[100] == pytest.approx(0.0)
+    first = records.EDGE_CODES
+    assert inl[100 - first] == pytest.approx(1.0) and inl[101 - first] == pytest.approx(0.0)
     assert figures["missing_codes"] == 1
     assert figures["transition_noise_lsb"] == pytest.approx(math.sqrt(2.0 / 2))
 
@@ -89,6 +92,7 @@ def test_ramp_known_dnl_inl_and_noise():
 def test_ramp_end_codes_do_not_count():
     density = [4] * records.FULL_SCALE
     density[0], density[-1] = 0, 40
+    density[records.EDGE_CODES - 1] = 0
     _, _, figures = records.ramp_figures(ramp_log(density, {8: [1, 2]}))
     assert figures["missing_codes"] == 0
     assert figures["dnl_max_lsb"] == pytest.approx(0.0)
