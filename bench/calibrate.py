@@ -26,7 +26,7 @@ INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 REDEFINED = re.compile(r"redefinition of \.subckt\s+([^\s,]+)", re.I)
 NGSPICE_ERROR = re.compile(r"^\s*(?:error|fatal)\b|cannot open|failed to load", re.I)
-MODEL_SOURCES = ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/calibrate_tb.sv"]
+MODEL_SOURCES = ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/chukar_die.sv", "model/calibrate_tb.sv"]
 
 
 # ------------------------------------------------------------------------------

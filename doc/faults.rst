@@ -38,9 +38,11 @@ the item that must fail, and the configuration that holds its entry.
        straps swapped in the layout script.
      - ``lvs``
      - ``signoff/preamp.toml``
-
-The last-vote fault of the calibration logic comes with the logic bench and
-is listed in ``signoff/pending``.
+   * - ``last_vote``
+     - The calibration logic keeps each trim bit on the last of its three
+       decisions alone.
+     - ``spec:logic_bench``
+     - ``signoff/chukar.toml``
 
 2 Recorded runs
 ===============
@@ -70,8 +72,35 @@ table gives the figures beside those of the same commit without the fault.
      - 0 of 20
      - 10 of 20
 
-The trim step is the slope that the real-number model will take from the
-trim bench, so the DAC fault moves that parameter by the same factor of two.
+The DAC fault was also run through the calibrate command, on a copy of the
+tree of commit 82c081a with the patch applied, at tt with nominal devices and
+the preamp and latch extracted. The model's step parameter, taken from the
+command's own parameter sweep, moved with the transistors while the codes
+still agreed, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Fault
+     - Figure
+     - Without
+     - With
+   * - ``dac_reference``
+     - ``calibrate.step_mv``
+     - 1.131 mV
+     - 0.565 mV
+   * - ``dac_reference``
+     - ``calibrate.code`` and ``model_code``
+     - 34 and 34
+     - 36 and 36
+   * - ``dac_reference``
+     - ``calibrate.code_error``
+     - 0
+     - 0
+
+The last-vote patch, applied to a copy of the same tree, gave
+``logic.failures`` = 32 on the logic bench, against 0 without it.
 
 3 CI run
 ========

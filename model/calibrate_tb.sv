@@ -21,19 +21,12 @@ module calibrate_tb;
     real        released;
     string      path;
 
-    chukar_model model (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim),
-        .cal  (cal),
-        .out  (dec)
-    );
-
-    chukar_cal logic_under_test (
+    chukar_die die (
         .clk   (clk),
         .rst_n (rst_n),
+        .inp   (inp),
+        .inn   (inn),
+        .vdd   (vdd),
         .dec   (dec),
         .trim  (trim),
         .cal   (cal),
@@ -49,24 +42,17 @@ module calibrate_tb;
     initial begin
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "calibrate_tb: no +parameters=FILE");
-        model.read_parameters(path);
-        model.noise_rms = 0.0;
-        vdd = model.vdd_nominal;
+        die.model.read_parameters(path);
+        die.model.noise_rms = 0.0;
+        vdd = die.model.vdd_nominal;
 
         // reset released at 40 ns
         #40 rst_n = 1'b1;
         released = $realtime;
-        fork
-            @(posedge done);
-            begin
-                repeat (CYCLE_LIMIT) @(posedge clk);
-                $fatal(1, "calibrate_tb: done did not rise within %0d cycles", CYCLE_LIMIT);
-            end
-        join_any
-        disable fork;
+        die.wait_done(CYCLE_LIMIT);
 
         $display("model_code = %0d", trim);
-        $display("model_residual = %.9e", model.threshold(trim, 1'b0));
+        $display("model_residual = %.9e", die.model.threshold(trim, 1'b0));
         $display("model_done_ns = %.3f", $realtime - released);
         $finish;
     end

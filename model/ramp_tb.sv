@@ -25,19 +25,12 @@ module ramp_tb;
     real        vdd = 1.8;
     bit         ripple = 1'b0;
 
-    chukar_model model (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim),
-        .cal  (cal),
-        .out  (dec)
-    );
-
-    chukar_cal logic_under_test (
+    chukar_die die (
         .clk   (clk),
         .rst_n (rst_n),
+        .inp   (inp),
+        .inn   (inn),
+        .vdd   (vdd),
         .dec   (dec),
         .trim  (trim),
         .cal   (cal),
@@ -52,7 +45,7 @@ module ramp_tb;
     // The square ripple sits high for odd decisions and low for even ones,
     // as the calibrate bench's ripple does at its worst phase.
     always @(negedge clk)
-        vdd = model.vdd_nominal + (ripple ? ((model.decisions % 2) ? RIPPLE_HALF : -RIPPLE_HALF) : 0.0);
+        vdd = die.model.vdd_nominal + (ripple ? ((die.model.decisions % 2) ? RIPPLE_HALF : -RIPPLE_HALF) : 0.0);
 
     // -------------------------------------------------------------------------
     // One conversion
@@ -68,7 +61,7 @@ module ramp_tb;
         first = int'($floor((level - RAMP_START) / RAMP_STEP)) - LEAD_CODES;
         if (first < 0)
             first = 0;
-        if ((first % 2) != (model.decisions % 2))
+        if ((first % 2) != (die.model.decisions % 2))
             first = first > 0 ? first - 1 : first + 1;
         inp  = level;
         code = FULL_SCALE - 1;
@@ -98,24 +91,17 @@ module ramp_tb;
             levels_per_code = 32;
         if (!$value$plusargs("repeats=%d", repeats))
             repeats = 64;
-        model.read_parameters(path);
+        die.model.read_parameters(path);
         if ($test$plusargs("noise_off"))
-            model.noise_rms = 0.0;
+            die.model.noise_rms = 0.0;
         ripple = $test$plusargs("ripple");
-        vdd = model.vdd_nominal;
+        vdd = die.model.vdd_nominal;
 
         // power-up calibration
         #40 rst_n = 1'b1;
-        fork
-            @(posedge done);
-            begin
-                repeat (CYCLE_LIMIT) @(posedge clk);
-                $fatal(1, "ramp_tb: calibration did not finish within %0d cycles", CYCLE_LIMIT);
-            end
-        join_any
-        disable fork;
+        die.wait_done(CYCLE_LIMIT);
         @(negedge clk);
-        $display("calibrated code %0d threshold %.6e", trim, model.threshold(trim, 1'b0));
+        $display("calibrated code %0d threshold %.6e", trim, die.model.threshold(trim, 1'b0));
 
         // code density over levels spread evenly across the ramp
         for (int index = 0; index < FULL_SCALE * levels_per_code; index++) begin

@@ -23,8 +23,8 @@ FULL_SCALE = 1024
 EDGE_CODES = 8
 RESIDUAL_LIMIT = 1.5e-3
 MARGIN_LIMIT = 5e-3
-SOURCES = {"yield": ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/yield_tb.sv"],
-           "ramp": ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/ramp_tb.sv"]}
+SOURCES = {kind: ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/chukar_die.sv", f"model/{kind}_tb.sv"]
+           for kind in ("yield", "ramp")}
 DRAW = re.compile(r"^draw (\d+) offset (\S+) margin (\S+) residual_three (\S+) residual_one (\S+) "
                   r"code_three (\d+) code_one (\d+) ideal (\d+)$")
 

@@ -28,38 +28,24 @@ module yield_tb;
     // Two dies alike, three votes a bit and one
     // -------------------------------------------------------------------------
 
-    chukar_model model_three (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim_three),
-        .cal  (cal_three),
-        .out  (dec_three)
-    );
-
-    chukar_cal #(.VOTES(3)) logic_three (
+    chukar_die #(.VOTES(3)) three (
         .clk   (clk),
         .rst_n (rst_n),
+        .inp   (inp),
+        .inn   (inn),
+        .vdd   (vdd),
         .dec   (dec_three),
         .trim  (trim_three),
         .cal   (cal_three),
         .done  (done_three)
     );
 
-    chukar_model model_one (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim_one),
-        .cal  (cal_one),
-        .out  (dec_one)
-    );
-
-    chukar_cal #(.VOTES(1)) logic_one (
+    chukar_die #(.VOTES(1)) one (
         .clk   (clk),
         .rst_n (rst_n),
+        .inp   (inp),
+        .inn   (inn),
+        .vdd   (vdd),
         .dec   (dec_one),
         .trim  (trim_one),
         .cal   (cal_one),
@@ -84,22 +70,22 @@ module yield_tb;
         int code;
         code = 0;
         for (int position = 5; position >= 0; position--)
-            if (model_three.threshold(code | (1 << position), 1'b1) < 0.0)
+            if (three.model.threshold(code | (1 << position), 1'b1) < 0.0)
                 code = code | (1 << position);
         return code;
     endfunction
 
     task automatic set_die(input real offset, input real step, input int seed);
-        model_three.offset = offset;
-        model_one.offset   = offset;
-        model_three.aux_step = -step / model_three.gain_ratio;
-        model_one.aux_step   = -step / model_one.gain_ratio;
+        three.model.offset = offset;
+        one.model.offset   = offset;
+        three.model.aux_step = -step / three.model.gain_ratio;
+        one.model.aux_step   = -step / one.model.gain_ratio;
         for (int code = 0; code < CODES; code++) begin
-            model_three.deviation[code] = -deviation[code] / model_three.gain_ratio;
-            model_one.deviation[code]   = -deviation[code] / model_one.gain_ratio;
+            three.model.deviation[code] = -deviation[code] / three.model.gain_ratio;
+            one.model.deviation[code]   = -deviation[code] / one.model.gain_ratio;
         end
-        model_three.seed = seed;
-        model_one.seed   = seed + 1000003;
+        three.model.seed = seed;
+        one.model.seed   = seed + 1000003;
     endtask
 
     initial begin
@@ -115,9 +101,9 @@ module yield_tb;
             $fatal(1, "yield_tb: no +parameters=FILE");
         if (!$value$plusargs("draws=%s", draws))
             $fatal(1, "yield_tb: no +draws=FILE");
-        model_three.read_parameters(path);
-        model_one.read_parameters(path);
-        vdd = model_three.vdd_nominal;
+        three.model.read_parameters(path);
+        one.model.read_parameters(path);
+        vdd = three.model.vdd_nominal;
 
         file = $fopen(draws, "r");
         if (file == 0)
@@ -134,20 +120,14 @@ module yield_tb;
             rst_n = 1'b0;
             repeat (2) @(posedge clk);
             #1 rst_n = 1'b1;
-            fork
-                wait (done_three && done_one);
-                begin
-                    repeat (CYCLE_LIMIT) @(posedge clk);
-                    $fatal(1, "yield_tb: draw %0d did not finish within %0d cycles", draw, CYCLE_LIMIT);
-                end
-            join_any
-            disable fork;
+            three.wait_done(CYCLE_LIMIT);
+            one.wait_done(CYCLE_LIMIT);
 
             $display("draw %0d offset %.6e margin %.6e residual_three %.6e residual_one %.6e code_three %0d code_one %0d ideal %0d",
                      draw, offset,
-                     (model_three.threshold(63, 1'b0) < -model_three.threshold(0, 1'b0)
-                          ? model_three.threshold(63, 1'b0) : -model_three.threshold(0, 1'b0)),
-                     model_three.threshold(trim_three, 1'b0), model_one.threshold(trim_one, 1'b0),
+                     (three.model.threshold(63, 1'b0) < -three.model.threshold(0, 1'b0)
+                          ? three.model.threshold(63, 1'b0) : -three.model.threshold(0, 1'b0)),
+                     three.model.threshold(trim_three, 1'b0), one.model.threshold(trim_one, 1'b0),
                      trim_three, trim_one, ideal_code());
             draw++;
         end
