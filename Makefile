@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow flow signoff pending seed-check noise-parts clean
+.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots flow signoff pending seed-check noise-parts clean
 
 all: $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -60,7 +60,7 @@ $(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
 calibrate: all
 	signoff sim $(CONFIG) calibrate --corner tt --samples 0
 
-test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow
+test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
@@ -85,6 +85,9 @@ test-logic:
 
 test-flow:
 	python3 -m pytest -q tests/flow
+
+test-plots:
+	python3 -m pytest -q tests/plots
 
 # chukar_cal through ORFS to 6_final.odb, with its two figures
 flow:
@@ -148,6 +151,10 @@ yield:
 # 10-bit ramp conversions a corner, without and with ripple (recorded in doc/)
 ramp:
 	python3 model/records.py ramp --out $(BUILD)/records
+
+# datasheet curves in doc/, from signoff's own run and the records above
+plots:
+	python3 doc/plots.py --trim-spec $(BUILD)/signoff/chukar/spec
 
 clean:
 	rm -rf $(BUILD)

@@ -112,10 +112,10 @@ phase, in uV. The bisection step is 8 uV.
 The residual offset stayed between 0.20 and 0.66 mV at every phase. The
 worst shift is 536 uV at 5 ns, ff_hot, against the 1 mV row. The calibrate
 bench now places its ripple at that phase (``ripple_delay`` = 14.55 ns in
-``bench/fixture.inc``). Shifts of a few bisection steps differ between
-phases 20 ns apart, which should give the same larger shift with odd and
-even decisions exchanged. Part of that spread is the resolution of the
-measurement.
+``bench/fixture.inc``). Phases 20 ns apart exchange odd and even decisions.
+At tt and ss_cold their larger shifts differ by a few bisection steps, but
+at ff_hot by up to 272 uV (536 uV at 5 ns against 264 uV at 25 ns), so there
+the two parities do not respond alike. The cause was not traced.
 
 An earlier run of the same sweep on the schematic netlists of commit 09e1911
 found at most 88 uV, at 22.5 ns and ff_hot. The drawn core responds to ripple
