@@ -33,9 +33,10 @@ abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 * Sweeps
 * ------------------------------------------------------------------------------
 
-* The clocked bisection at code 32 gives the latch term first, so that the
-* window of codes about the search code can include it. Each code in the
-* window is swept +-4 mV about the straight line between the end codes.
+* The end codes give a straight line, and code 32 about it the DC threshold
+* and the gain. The clocked bisection at code 32 then gives the latch term,
+* so that the window of codes about the search code can include it. Each
+* code in the window is swept +-4 mV about the line.
 .control
 let supply = @vsupply[dc]
 let code = 0
@@ -54,38 +55,8 @@ let low_end = 0
 let high_end = 0
 save xdut.outp xdut.outn xdut.auxp xdut.auxn vd code_a probe_finished
 
-* code 32: DC threshold and preamp gain
-alter vsense_on dc = 0
-dc vstep -0.004 0.004 0.001
-let split = v(xdut.outp) - v(xdut.outn)
-meas dc vth_dc32 find v(vd) when split = 0
-let gain32 = (split[8] - split[0]) / (v(vd)[8] - v(vd)[0])
-print gain32
-let dc_32 = vth_dc32
-let gain_32 = gain32
-
-* split at zero input, in operation and with the half unit steered for cal
-op
-let split_run = v(xdut.outp) - v(xdut.outn)
-print split_run
-let run_split = split_run
-alter vcal_pin dc = supply
-op
-let split_cal = v(xdut.outp) - v(xdut.outn)
-print split_cal
-let cal_split = split_cal
-alter vcal_pin dc = 0
-
-* clocked threshold, code 32
-alter vsense_on dc = 1
-option klu
-tran 1n 400n
-meas tran vth_clk32 find v(code_a) at = 395n
-meas tran probe_done find v(probe_finished) at = 395n
-let clk_32 = vth_clk32
-alter vsense_on dc = 0
-
 * end codes, with the aux split at zero input
+alter vsense_on dc = 0
 alter vtrim5 dc = 0
 dc vstep -0.064 0.064 0.002
 let split = v(xdut.outp) - v(xdut.outn)
@@ -105,6 +76,47 @@ meas dc end_high when split = 0
 let aux_high = v(xdut.auxp)[32] - v(xdut.auxn)[32]
 print aux_high
 let high_end = end_high
+alter vintercept dc = low_end
+alter vslope dc = (high_end - low_end) / 63
+
+* code 32 about the line: DC threshold and preamp gain
+alter vcode dc = 32
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vtrim3 dc = 0
+alter vtrim4 dc = 0
+alter vtrim5 dc = supply
+dc vstep -0.004 0.004 0.001
+let split = v(xdut.outp) - v(xdut.outn)
+meas dc vth_dc32 find v(vd) when split = 0
+let gain32 = (split[8] - split[0]) / (v(vd)[8] - v(vd)[0])
+print gain32
+let dc_32 = vth_dc32
+let gain_32 = gain32
+
+* split at zero input, in operation and with the half unit steered for cal
+alter vintercept dc = 0
+alter vslope dc = 0
+op
+let split_run = v(xdut.outp) - v(xdut.outn)
+print split_run
+let run_split = split_run
+alter vcal_pin dc = supply
+op
+let split_cal = v(xdut.outp) - v(xdut.outn)
+print split_cal
+let cal_split = split_cal
+alter vcal_pin dc = 0
+
+* clocked threshold, code 32
+alter vsense_on dc = 1
+option klu
+tran 1n 400n
+meas tran vth_clk32 find v(code_a) at = 395n
+meas tran probe_done find v(probe_finished) at = 395n
+let clk_32 = vth_clk32
+alter vsense_on dc = 0
 alter vintercept dc = low_end
 alter vslope dc = (high_end - low_end) / 63
 

@@ -207,3 +207,16 @@ was read. ngspice's notes on stderr also landed inside value lines of the
 trim log, which the figure code then refused. ngspice now runs under
 ``stdbuf -oL``, as in signoff's own runs, and a seed rerun reproduces
 signoff's run of that seed exactly.
+
+20 Parameter sweep that missed large offsets
+============================================
+
+The first calibrate command swept code 32 over +-4 mV about zero input to
+find its DC threshold, before the end codes had given the straight line.
+In the CI run of commit c815821, 15 of the 60 seeded calibrate runs failed
+with ``vth_dc32 out of interval``, seed 7 at tt (-7.67 mV untrimmed) among
+them, and residual_offset, ripple_shift, cal_time and agreement had no
+figure. The command failed loudly, as it must. Code 32 is now swept +-4 mV
+about the line between the end codes, as the trim bench does, and the
+clocked latch term follows it. Seeds 1 to 7 at tt then gave the residuals of
+the earlier plain deck (0.616 mV on seed 4) and a code error of 0.
