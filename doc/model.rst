@@ -184,8 +184,15 @@ any other definition of a listed cell, or of a cell that the netlist
 defines, reaches ngspice. A deck that includes a leaf file fails before
 ngspice runs, and a redefinition warning in the log fails after it.
 
-The nominal runs of ``make model-parameters`` gave the figures below. The
-seeded figures of the agreement row are in the README.
+In the CI run of commit 3539ba0 the agreement row held on all 60 dies (20
+seeds at each corner): 58 gave a code error of 0 and two of 1 (tt seed 11,
+ss_cold seed 18). On both the transistors' final threshold lay within
+0.02 mV of the half-step boundary (0.568 mV against -0.549 mV from the
+model at tt), where either code is a correct search result. One calibrate
+run took 52 to 79 s of CPU time, of which the parameter sweep took 11 to
+20 s, against the 2.5 minute cap.
+
+The nominal runs of ``make model-parameters`` gave the figures below.
 
 .. list-table::
    :header-rows: 1

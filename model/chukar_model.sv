@@ -18,20 +18,21 @@ module chukar_model (
     // Parameters
     // -------------------------------------------------------------------------
 
-    // Nominal typical-corner values. A bench loads a corner's or a seed's own
-    // set with read_parameters, or sets them by name.
+    // Rounded typical-corner values, with the offset and the noise at zero.
+    // A bench loads a corner's or a die's own set with read_parameters, or
+    // sets them by name.
     real offset          = 0.0;       // V, threshold at mid-scale, latch included
-    real gain_ratio      = 0.108;     // A'/A
-    real aux_step        = -9.8e-3;   // V a code at the aux gates, 2 R Iu
+    real gain_ratio      = 0.113;     // A'/A
+    real aux_step        = -10.0e-3;  // V a code at the aux gates, 2 R Iu
     real deviation [64];              // V at the aux gates, off the straight line
-    real cal_shift       = 0.49;      // codes, half unit steered while cal is high
-    real delay_t0        = 0.80;      // ns
-    real delay_tau       = 0.065;     // ns
+    real cal_shift       = 0.486;     // codes, half unit steered while cal is high
+    real delay_t0        = 0.714;     // ns
+    real delay_tau       = 0.069;     // ns
     real switch_level    = 0.9;       // V, Vsw
-    real preamp_gain     = 8.5;       // A
+    real preamp_gain     = 8.26;      // A
     real noise_rms       = 0.0;       // V, input-referred; 0 is noise off
-    real supply_odd      = 0.0;       // V a volt of supply, odd decisions
-    real supply_even     = 0.0;       // V a volt of supply, even decisions
+    real supply_odd      = 5.4e-3;    // V a volt of supply, odd decisions
+    real supply_even     = 7.0e-3;    // V a volt of supply, even decisions
     real vdd_nominal     = 1.8;       // V
     int  seed            = 1;
 

@@ -29,11 +29,12 @@ The blocks are listed below.
 | inswitch | `spice/inswitch.spice` | lvt transmission gates, inputs through while cal = 0, both to vcal while cal = 1 | schematic |
 | latch | `spice/latch.spice`, `layout/latch.py` | clock buffer, StrongARM with lvt inputs, buffered NAND SR latch | drawn |
 | chukar | `spice/chukar.spice` | top cell with the wire loads between blocks | schematic |
-| chukar_cal | `rtl/chukar_cal.sv` | calibration sequencer, 83 cycles from reset release to done | RTL |
+| chukar_cal | `rtl/chukar_cal.sv` | calibration sequencer, 83 cycles from reset release to done | RTL, routed on sky130_fd_sc_hd |
+| model | `model/chukar_model.sv` | real-number model of the comparator: offset, A'/A, step and code deviations, delay against overdrive, noise, supply shift | SystemVerilog |
 
 ## 2 Results
 
-The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit a65502c (`.ci/run` on a clean clone), with the preamp and latch simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Seeded rows cover 20 mismatch seeds at each corner named.
+The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit 3539ba0 (`.ci/run` on a clean clone), with the preamp and latch simulated from their extracted layouts (capacitance only) and the other blocks as schematics with junction areas and estimated wire loads. Seeded rows cover 20 mismatch seeds at each corner named. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure.
 
 | row | limit | figure at tt | worst corner | netlist | status |
 |---|---|---|---|---|---|
@@ -47,25 +48,25 @@ The table lists every locked row of the specification with its worst figure. Fig
 | noise | at most 300 uV rms | 166 uV (.noise estimate) | 213 uV, ff_hot | extracted preamp and latch | met |
 | cal_time | at most 2500 ns | 1670 ns | 1670 ns at every corner | extracted preamp and latch | met |
 | power | at most 160 uW | 124.9 uW | tt only | extracted preamp and latch | met |
-| agreement | at most 1 code | | | | not built (no model yet) |
-| logic_bench | 0 failed checks | | | | not built |
-| logic_reset | 0 unknown outputs | | | | not built |
-| flow_slack | at least 0 ns | | | | not built |
-| flow_routing | 0 violations | | | | not built |
+| agreement | at most 1 code | 1 code, seed 11 | 1 code, tt seed 11 and ss_cold seed 18 (0 on the other 58 dies) | model against extracted preamp and latch | met |
+| logic_bench | 0 failed checks | 0 | Icarus only | model and RTL | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus only | RTL | met |
+| flow_slack | at least 0 ns | 0.166 ns (hold, ff -40 C 1.95 V) | setup 5.66 ns at ss 100 C 1.60 V | routed sky130_fd_sc_hd | met |
+| flow_routing | 0 violations | 0 | routed once | routed sky130_fd_sc_hd | met |
 | offset_sigma (stretch) | at most 5 mV | 3.02 mV (sigma of 20 seeds) | tt only | extracted preamp and latch | met |
 | offset_drift (stretch) | at most 10 uV/C | 6.15 uV/C, seed 7 (10 seeds) | tt only | extracted preamp and latch | met |
 
-signoff's own table prints these rows as "met on the schematic", because bias, inswitch and trimdac are schematics in the same runs. The netlists that each run simulated (`cells.spice` in its run folder) hold the preamp and latch as Magic extracted them.
+signoff's own table prints the analog rows as "met on the schematic", because bias, inswitch and trimdac are schematics in the same runs. The netlists that each run simulated (`cells.spice` in its run folder) hold the preamp and latch as Magic extracted them.
 
-Open items, with their reasons, are in `signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, holds no open item.
 
-The drawn blocks have their own configurations, whose rows and checks are listed below, from the same CI run.
+The configurations and their verdicts in the same CI run are listed below.
 
 | configuration | checks | row | worst figure | verdict |
 |---|---|---|---|---|
 | preamp (`signoff/preamp.toml`) | drc, lvs, pex, spec, faults | noise, with preamp and latch extracted | 213 uV at ff_hot (166 at tt, 134 at ss_cold) | SIGNOFF PASS |
 | latch (`signoff/latch.toml`) | drc, lvs, pex, spec | decision_delay, with preamp and latch extracted | 1.52 ns at ss_cold (1.01 at tt, 0.79 at ff_hot) | SIGNOFF PASS |
-| chukar (`signoff/chukar.toml`) | spec, faults | every row above | as above | SIGNOFF OPEN, only the five rows listed in `signoff/pending` |
+| chukar (`signoff/chukar.toml`) | spec, faults | every row above | as above | SIGNOFF PASS |
 
 The seed with the largest untrimmed offset at each corner, from the trim bench of the same CI run, is given below. The seeded rows run every seed, so they include it.
 
@@ -75,6 +76,20 @@ The seed with the largest untrimmed offset at each corner, from the trim bench o
 | ss_cold | 7 | -6.37 mV |
 | ff_hot | 7 | -10.58 mV |
 
+The model's records, run outside CI and given in full in `doc/model.rst`, are summarised below.
+
+| record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| yield: residual at most 1.5 mV, three votes (1,000 dies) | 1.000 | 1.000 | 1.000 |
+| yield: reach at least the offset plus 5 mV | 1.000 | 1.000 | 1.000 |
+| yield: residual at most 1.5 mV, one vote | 1.000 | 1.000 | 1.000 |
+| yield: worst residual, three votes and one vote | 0.88, 0.94 mV | 0.72, 0.91 mV | 0.95, 1.32 mV |
+| ramp: DNL, no ripple (LSB) | -0.50 to 0.62 | -0.41 to 0.44 | -0.50 to 0.41 |
+| ramp: INL, no ripple (LSB) | 0.49 | 0.46 | 0.47 |
+| ramp: DNL, with the 50 mVpp ripple (LSB) | -0.94 to 1.12 | -0.84 to 0.94 | -0.78 to 1.06 |
+| ramp: missing codes, with and without ripple | 0 | 0 | 0 |
+| ramp: transition noise (LSB rms) | 0.66 | 0.58 | 0.81 |
+
 ## 3 Layout
 
 `layout/draw.py` draws both blocks from layers with klayout.db into `build/gds`, and `make check` builds them from source. No GDS is committed. `layout/render.py` generated `doc/preamp_layout.png` and `doc/latch_layout.png` (`make layout-png`).
@@ -83,6 +98,8 @@ The seed with the largest untrimmed offset at each corner, from the trim bench o
 |---|---|---|---|
 | preamp | 19.1 x 59.6 um | 1137 um² | 76.3 fF |
 | latch | 35.7 x 11.1 um | 396 um² | 67.9 fF |
+
+The calibration logic is placed and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/`, run in CI as the flow bench) on an 80 x 80 um die, with 1464 um² of cells at 43% utilisation. Its GDS stays in `build/flow`.
 
 The preamp's main pair is a two-row common-centroid array (ABBA over BAAB) of two-finger units with dummy fingers at the row ends, and the auxiliary pair sits beside it in the same orientation. The loads are interleaved res_high_po segments with dummies at both ends, and the two output capacitors are mirror images. The StrongARM is drawn symmetric about its vertical axis. Every NMOS sits in a p+ guard ring tied to vss and every PMOS in an n-well ringed by n+ tied to vdd, and every port is labelled on metal in the top cell.
 
@@ -100,6 +117,8 @@ The project needs these tools, at the versions with which it was run:
 | netgen | 1.5.321 |
 | Python, with pytest | 3.11, pytest 9 |
 | GNU Make | 4.4 |
+| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | 26Q2 |
+| Yosys | 0.69 |
 | `signoff`, the project's sign-off command (`signoff help`) | 1.6c |
 
 The SKY130 kit (sky130A) is read from `$PDK_ROOT`. The last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -108,7 +127,7 @@ Two commands cover the work:
 
 | command | what it does |
 |---|---|
-| `make calibrate` | builds the co-simulation models and layouts and runs one power-up calibration at tt, printing the trim code and the residual offset |
+| `make calibrate` | builds the co-simulation models and layouts and runs the calibrate command at tt on nominal devices: the parameter sweep, one power-up calibration of the whole circuit and the model, printing the trim code, the residual offset and the model's code error |
 | `make check` | builds everything from source, runs the project's own tests, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what `.ci/run` calls) |
 
 Runs recorded outside CI are listed below, each with its record in `doc/`.
@@ -119,11 +138,18 @@ Runs recorded outside CI are listed below, each with its record in `doc/`.
 | `make ripple-phase` | `doc/ripple_phase.rst`, ripple shift over the whole ripple period |
 | `make crossings` | `doc/crossings.rst`, shortest benches at the range crossings |
 | `make seed-check` | `doc/seed_check.rst`, the same die in trim and calibrate |
+| `make model-parameters` | `model/params` (generated, with its generator `model/parameters.py`) and `doc/model.rst`, the model's parameters by corner |
+| `make yield` | `doc/model.rst`, 1,000 model dies a corner, with three votes and with one |
+| `make ramp` | `doc/model.rst`, 10-bit ramp record of the model at each corner, without and with ripple |
+| `make plots` | the curves in `doc/` (generated by `doc/plots.py`) |
+| `make flow` | chukar_cal through OpenROAD-flow-scripts alone, with its slack and violations |
 
 ## 5 Verification
 
-The benches are plain ngspice decks in `bench/`, each fed through a 1 kohm source per input, 5 kohm on vcal, 100 ohm on the clock with 100 ps edges, 2 ohm on vdd, and 10 fF on out. They include every leaf schematic through `bench/cells.inc`, and signoff replaces the listed cells with its own netlists. Thresholds come from tracking bisections run by `bench/probe/bisection.sv` under d_cosim, never from ramps. `bench/figures.py` turns each deck's raw measurements into the figures of the rows, and `tests/` holds its tests, those of the bisection engine, the noise breakdown and the recorded sweeps.
+The benches are plain ngspice decks in `bench/`, each fed through a 1 kohm source per input, 5 kohm on vcal, 100 ohm on the clock with 100 ps edges, 2 ohm on vdd, and 10 fF on out. They include every leaf schematic through `bench/cells.inc`, and signoff replaces the listed cells with its own netlists. Thresholds come from tracking bisections run by `bench/probe/bisection.sv` under d_cosim, never from ramps. `bench/figures.py` turns each deck's raw measurements into the figures of the rows.
 
-Three planted faults run in CI as `[[fault]]` entries, described in `doc/faults.rst`: a DAC reference of 64 units (fails trim_range), an input-switch control chain one inverter short (fails function_corners), and crossed gate straps in the preamp's common-centroid array (fails the preamp's LVS). Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
+Three benches are commands. `bench/calibrate.py` runs, on one die, a short DC parameter sweep, the whole-circuit calibration and the real-number model with its noise off, and prints code_error beside the calibrate figures. Its decks include only `spice/chukar.spice` and signoff's netlist, and it fails if any other definition of a listed cell reaches ngspice. `bench/logic/run.sh` runs the self-checking Icarus bench around the model and chukar_cal (vote scoreboard, scripted 1,1,0 and 0,0,1 votes, offsets beyond the reach, ties under noise, resets mid-search, cal and done order, code held after done) and the reset test, which checks every output bit on its own. `flow/run.sh` takes chukar_cal through the stock flow and times it at the slow and fast Liberty corners with a 5% derate. `tests/` holds the tests of every measurement that the project writes.
 
-The CI run of commit a65502c (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1126 s. Of that, `signoff run` took about 20 s on each analog configuration and 1015 s for the 142 simulations of chukar, plus 55 s for the two circuit faults. One calibrate run took 41 to 72 s of analysis CPU time, against the 2.5 minute cap.
+Four planted faults run in CI as `[[fault]]` entries, described in `doc/faults.rst`: a DAC reference of 64 units (fails trim_range), an input-switch control chain one inverter short (fails function_corners), crossed gate straps in the preamp's common-centroid array (fails the preamp's LVS), and a calibration logic that keeps only the last of the three votes (fails logic_bench). Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
+
+The CI run of commit 3539ba0 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1241 s. Of that, `signoff run` took about 20 s on each analog configuration, 1093 s for the rows of chukar (142 bench runs, of which each of the 60 calibrate runs holds two ngspice runs and the model, then the flow and the logic benches) and 96 s for its three faults. One calibrate run, with its parameter sweep and the model, took 52 to 79 s of CPU time, against the 2.5 minute cap.
