@@ -2,9 +2,9 @@
 .. seed_check.rst    recorded run of make seed-check
 .. ----------------------------------------------------------------------------
 
-=============================
+==============================
 Same die in trim and calibrate
-=============================
+==============================
 
 1 Result
 ========
