@@ -10,9 +10,11 @@ Same die in trim and calibrate
 ========
 
 ``make seed-check`` ran the trim and calibrate benches on seeds 1 and 2 at
-tt and compared them with ``tests/seed_check.py``. The run used commit
-5c3f1cd, with the preamp and latch simulated from their extracted layouts
-and the other blocks as schematics. The table below is its output. The trim
+tt and compared them with ``tests/seed_check.py``, with the preamp and latch
+simulated from their extracted layouts and the other blocks as schematics.
+It was last run on commit 5710c51, where calibrate is a command bench with
+its own decks, and printed exactly the table of the earlier run on commit
+5c3f1cd, with the plain calibrate deck. The table below is its output. The trim
 code is the code that a search on the trim bench's own table ends on, and the
 trim threshold is that table's entry for the calibrated code. The untrimmed
 offset from calibrate is its residual moved back to code 31.25 by the trim
