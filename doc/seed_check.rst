@@ -12,7 +12,7 @@ Same die in trim and calibrate
 ``make seed-check`` ran the trim and calibrate benches on seeds 1 and 2 at
 tt and compared them with ``tests/seed_check.py``, with the preamp and latch
 simulated from their extracted layouts and the other blocks as schematics.
-It was last run on commit 5710c51, where calibrate is a command bench with
+It was last run on commit a64f47a, where calibrate is a command bench with
 its own decks, and printed exactly the table of the earlier run on commit
 5c3f1cd, with the plain calibrate deck. The table below is its output. The trim
 code is the code that a search on the trim bench's own table ends on, and the
