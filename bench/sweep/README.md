@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-Two make targets run outside CI and print results for the records: the ripple phase sweep of the calibrate bench and the range crossings of the shortest benches. Both take their decks from `signoff sim`, so every run simulates the same cells, layouts, models and corners as the sign-off configuration. A run on another seed or ripple delay is a copy of a signoff deck with only `.option seed` or `.param ripple_delay` changed, run by ngspice on one thread.
+Two make targets run outside CI and print results for the records: the ripple phase sweep of the calibrate bench and the range crossings of the shortest benches. Both take their decks from `signoff sim`, so every run simulates the same cells, layouts, models and corners as the sign-off configuration. A run on another seed or ripple delay is a copy of a signoff deck with only `.option seed` or `.param ripple_delay` changed, run by ngspice on one thread. The calibrate bench is a command, so its run folder is copied whole: the seed is changed in the `header.spice` that signoff put beside the decks, the folder's own `.spiceinit` is read, and only the whole-circuit deck `run.sp` is run again.
 
 ## 1 Ripple phase
 
