@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, calibrate, crossing, need, values  # noqa: E402
+from figures import BadRun, cal_shift, calibrate, crossing, latch_term, need, probe_ran, values  # noqa: E402
 
 CODES = 64
 CENTRE = 31.25
@@ -105,7 +105,7 @@ def check_cells(deck, netlist):
 
 
 def log_problems(text, cells):
-    problems = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    problems = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
     problems += [f"ngspice redefined {match[1]}" for match in REDEFINED.finditer(text)
                  if match[1].lower() in cells]
     return problems
@@ -166,9 +166,8 @@ def window(found):
 def parameters(found):
     """Model parameters of one die from its sweep. Thresholds carry the
     latch term of the clocked run at code 32."""
-    if need(found, "probe_done") < 0.5:
-        raise BadRun("the bisection engine had not finished")
-    latch = need(found, "vth_clk32") - need(found, "vth_dc32")
+    probe_ran(found)
+    latch = latch_term(found)
     low, high = need(found, "end_low") + latch, need(found, "end_high") + latch
     step = (high - low) / (CODES - 1)
     if step <= 0:
@@ -184,7 +183,7 @@ def parameters(found):
         "offset": low + step * CENTRE,
         "gain_ratio": ratio,
         "aux_step": aux_span / (CODES - 1),
-        "cal_shift": (need(found, "split_cal") - need(found, "split_run")) / gain / step,
+        "cal_shift": cal_shift(found, gain, step),
         "preamp_gain": gain,
         "noise_rms": 0.0,
     }

@@ -112,15 +112,26 @@ def code_gain(found, code, per_code=5):
     return rise / run
 
 
+def latch_term(found):
+    """What the clocked latch adds to the DC threshold, at code 32."""
+    return need(found, "vth_clk32") - need(found, "vth_dc32")
+
+
+def cal_shift(found, gain, step):
+    """Threshold move of the cal half unit, in steps, from the preamp split
+    at zero input with cal high and low."""
+    return (need(found, "split_cal") - need(found, "split_run")) / gain / step
+
+
 def trim(found, text, vdd):
     probe_ran(found)
-    latch = need(found, "vth_clk32") - need(found, "vth_dc32")
+    latch = latch_term(found)
     table = [value + latch for value in code_table(found)]
     gain = code_gain(found, 32)
     step = (table[-1] - table[0]) / (CODES - 1)
     if step <= 0:
         raise BadRun("the code table does not rise with the code")
-    shift = (need(found, "split_cal") - need(found, "split_run")) / gain / step
+    shift = cal_shift(found, gain, step)
     result = {
         "reach_mv": min(table[-1], -table[0]) * 1e3,
         "vth63_mv": table[-1] * 1e3,

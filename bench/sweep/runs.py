@@ -210,12 +210,13 @@ def execute(rerun, init):
     except (OSError, SweepError) as error:
         return f"{rerun.name}: {error}"
 
-    # ngspice writes its notes to stderr unbuffered, so without line-buffered
-    # stdout they land inside the value lines of the shared log.
     # a command bench's folder carries its own .spiceinit
     if (rerun.folder / ".spiceinit").exists():
         init = rerun.folder
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
+
+    # ngspice writes its notes to stderr unbuffered, so without line-buffered
+    # stdout they land inside the value lines of the shared log.
     start = time.monotonic()
     with open(rerun.folder / "run.log", "w") as log:
         process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=rerun.folder, env=environment,

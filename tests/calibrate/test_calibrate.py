@@ -49,8 +49,9 @@ def test_log_redefinition_of_listed_cell_only():
 def test_log_errors_and_failed_loads():
     log = ("Error: RHS \"x\" invalid\n"
            "Cannot open shared library /x.so\n"
+           "Instance: aprobe   Message: d_cosim failed to load simulation binary /x.so.\n"
            "vth = 1\n")
-    assert len(calibrate.log_problems(log, [])) == 2
+    assert len(calibrate.log_problems(log, [])) == 3
 
 
 # ------------------------------------------------------------------------------
