@@ -92,14 +92,14 @@ The model's records, run outside CI and given in full in `doc/model.rst`, are su
 
 ## 3 Layout
 
-`layout/draw.py` draws both blocks from layers with klayout.db into `build/gds`, and `make check` builds them from source. No GDS is committed. `layout/render.py` generated `doc/preamp_layout.png` and `doc/latch_layout.png` (`make layout-png`).
+`layout/draw.py` draws both blocks from layers with klayout.db into `build/gds`, and `make check` builds them from source. No GDS is committed. `layout/render.py` generated `doc/preamp_layout.png` and `doc/latch_layout.png` (`make layout-png`). The sizes and the extracted wiring below are those of the layouts that the CI run of commit bb0665a drew and extracted.
 
 | block | size | area | wiring from extraction |
 |---|---|---|---|
 | preamp | 19.1 x 59.6 um | 1137 um² | 76.3 fF |
 | latch | 35.7 x 11.1 um | 396 um² | 67.9 fF |
 
-The calibration logic is placed and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/`, run in CI as the flow bench) on an 80 x 80 um die, with 1464 um² of cells at 43% utilisation. Its GDS stays in `build/flow`.
+The calibration logic is placed and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/`, run in CI as the flow bench) on an 80 x 80 um die, with 1464 um² of cells at 43% utilisation in the CI run of commit 3539ba0. Its GDS stays in `build/flow`.
 
 The preamp's main pair is a two-row common-centroid array (ABBA over BAAB) of two-finger units with dummy fingers at the row ends, and the auxiliary pair sits beside it in the same orientation. The loads are interleaved res_high_po segments with dummies at both ends, and the two output capacitors are mirror images. The StrongARM is drawn symmetric about its vertical axis. Every NMOS sits in a p+ guard ring tied to vss and every PMOS in an n-well ringed by n+ tied to vdd, and every port is labelled on metal in the top cell.
 
