@@ -152,4 +152,4 @@ Three benches are commands. `bench/calibrate.py` runs, on one die, a short DC pa
 
 Four planted faults run in CI as `[[fault]]` entries, described in `doc/faults.rst`: a DAC reference of 64 units (fails trim_range), an input-switch control chain one inverter short (fails function_corners), crossed gate straps in the preamp's common-centroid array (fails the preamp's LVS), and a calibration logic that keeps only the last of the three votes (fails logic_bench). Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
 
-The CI run of commit 3539ba0 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1241 s, and the run of commit bb0665a, which adds the documents and rounded typical defaults in the model, took 1313 s with the same figures and verdicts. In the first, `signoff run` took about 20 s on each analog configuration, 1093 s for the rows of chukar (142 bench runs, of which each of the 60 calibrate runs holds two ngspice runs and the model, then the flow and the logic benches) and 96 s for its three faults. One calibrate run, with its parameter sweep and the model, took 52 to 79 s of CPU time, against the 2.5 minute cap.
+The CI run of commit 3539ba0 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1241 s, the run of commit bb0665a, which adds the documents and rounded typical defaults in the model, took 1313 s, and the run of commit 518d438, which shares the latch-term and cal-shift code between trim and the calibrate sweep, took 1476 s, both with the same figures and verdicts. In the first, `signoff run` took about 20 s on each analog configuration, 1093 s for the rows of chukar (142 bench runs, of which each of the 60 calibrate runs holds two ngspice runs and the model, then the flow and the logic benches) and 96 s for its three faults. One calibrate run, with its parameter sweep and the model, took 52 to 79 s of CPU time, against the 2.5 minute cap.
