@@ -11,9 +11,15 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots flow signoff pending seed-check noise-parts clean
+.PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots flow signoff pending seed-check noise-parts clean
 
-all: $(COSIM) $(CALTOP) $(PROBE) layout
+all: kit $(COSIM) $(CALTOP) $(PROBE) layout
+
+# the kit before anything that reads it, with a one-line error
+kit:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds sky130A"; exit 1; }
+	@test -f "$$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice" -a -f "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech" \
+	    || { echo "PDK_ROOT=$$PDK_ROOT holds no sky130A kit (libs.tech/ngspice and libs.tech/magic)"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Co-simulation models
@@ -40,25 +46,30 @@ $(PROBE): $(ENGINES)
 # Layout
 # ------------------------------------------------------------------------------
 
-GDS     := $(BUILD)/gds/preamp.gds $(BUILD)/gds/latch.gds
+# every layout/NAME.py but the shared modules draws the block NAME
+DRAWN   := $(filter-out draw render shapes,$(basename $(notdir $(wildcard layout/*.py))))
+GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PYTHON_EXE ?= python3
 
 layout: $(GDS)
 
 # views committed in doc/
 layout-png: $(GDS)
-	$(PYTHON_EXE) layout/render.py $(BUILD)/gds doc preamp latch
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds doc $(DRAWN)
 
-$(GDS) &: layout/draw.py layout/preamp.py layout/latch.py
-	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds
+$(BUILD)/gds/%.gds: layout/%.py layout/shapes.py layout/draw.py
+	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds $*
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-# power-up calibration at the typical corner, nominal devices
-calibrate: all
-	signoff sim $(CONFIG) calibrate --corner tt --samples 0
+# power-up calibration of one die: CORNER and SEED (0 for nominal devices)
+CORNER ?= tt
+SEED   ?= 0
+
+calibrate: kit all
+	python3 bench/calibrate_die.py $(CORNER) $(SEED) $(BUILD)/calibrate/$(CORNER)_seed$(SEED)
 
 test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots
 
@@ -93,17 +104,25 @@ test-plots:
 flow:
 	flow/run.sh $(BUILD)/flow
 
-# every configuration in signoff/, the models one last; any FAIL fails
-CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
+# Every configuration in signoff/ side by side, each with its own wall time.
+# The whole-circuit rows of chukar take most of the machine; the drawn leaves
+# run their checks and their one row on two cores each. Any FAIL fails.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LEAF_CORES ?= 2
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/$*.toml $(if $(filter chukar,$*),,-j $(LEAF_CORES)) || status=$$?; \
+	echo "signoff/$*.toml: wall time $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: all test signoff pending
+check: all test pending signoff
 
 # trim and calibrate on one seed see the same offset (recorded in doc/). The
 # sim exits 1 while rows such as agreement have no figure, and seed_check.py

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, cal_shift, calibrate, crossing, latch_term, need, probe_ran, values  # noqa: E402
+from figures import BadRun, cal_shift, calibrate, crossing, latch_term, need, probe_ran, supply, values  # noqa: E402
 
 CODES = 64
 CENTRE = 31.25
@@ -33,7 +33,7 @@ MODEL_SOURCES = ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/chukar_die
 # Decks
 # ------------------------------------------------------------------------------
 
-def render(template, header, netlist, vcm=None):
+def render(template, header, netlist, vcm=None, code=None):
     """A template deck with the corner header and the cells filled in, and
     the bench's own include files written in place with the project's root,
     which d_cosim paths need and ngspice does not expand."""
@@ -53,10 +53,12 @@ def render(template, header, netlist, vcm=None):
 
     text = re.sub(rf"^\.include ({re.escape(bench)}\S+)$", inline, text, flags=re.M)
     text = text.replace("$ROOT", str(ROOT))
-    if vcm is not None:
-        text, count = re.subn(r"^\.param vcm = \S+$", f".param vcm = {vcm}", text, flags=re.M)
+    for name, value in (("vcm", vcm), ("held_code", code)):
+        if value is None:
+            continue
+        text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", text, flags=re.M)
         if count != 1:
-            raise BadRun(f"{template} sets vcm {count} times, not once")
+            raise BadRun(f"{template} sets {name} {count} times, not once")
     return text
 
 
@@ -243,13 +245,23 @@ def main():
     figures = calibrate(values(run_text), run_text, vdd)
     model_code, model_residual, model_cpu = run_model(folder, table)
 
+    # the found code held at both ends of the supply range
+    (folder / "supply.sp").write_text(
+        render(ROOT / "bench" / "calibrate_supply.sp", header_name, netlist_name, vcm, int(figures["code"])))
+    check_cells(folder / "supply.sp", netlist)
+    supply_text, supply_cpu = ngspice(folder, "supply.sp", "supply.log", cells)
+    held = values(supply_text)
+    if need(held, "supply_held_code") != figures["code"]:
+        raise BadRun("the supply deck held another code than calibration found")
+
     # the figures of the whole circuit alone, as a plain calibrate deck's post
     (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
-    figures |= {
-        "cpu_s": sweep_cpu + run_cpu + model_cpu,
+    figures |= supply(held) | {
+        "cpu_s": sweep_cpu + run_cpu + model_cpu + supply_cpu,
         "sweep_cpu_s": sweep_cpu,
         "run_cpu_s": run_cpu,
+        "supply_cpu_s": supply_cpu,
         "model_code": model_code,
         "model_residual_mv": model_residual * 1e3,
         "code_error": abs(model_code - figures["code"]),

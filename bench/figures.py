@@ -85,6 +85,19 @@ def calibrate(found, text, vdd, ripple_pp=0.05):
     }
 
 
+def supply(found):
+    """Held-code threshold move per volt of supply, and its sign, from one
+    bisection at each end of the supply range on the same die."""
+    for end in ("low", "high"):
+        if need(found, f"probe_done_{end}") < 0.5:
+            raise BadRun(f"the bisection at the {end} supply had not finished")
+    span = need(found, "supply_high_v") - need(found, "supply_low_v")
+    if span <= 0:
+        raise BadRun("the supply ends are not in order")
+    slope = (need(found, "vth_supply_high") - need(found, "vth_supply_low")) / span
+    return {"supply_mv_per_v": abs(slope) * 1e3, "supply_slope_mv_per_v": slope * 1e3}
+
+
 def crossing(points):
     """The input at which the preamp split crosses zero upwards, by straight
     lines between sweep points, clamped to the ends of the sweep."""

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# draw.py    draws the preamp and latch layouts
+# draw.py    writes the GDS of each drawn block
 # ------------------------------------------------------------------------------
 """Usage: $PYTHON_EXE layout/draw.py OUT_DIR [CELL ...]
 
-Writes OUT_DIR/CELL.gds for each cell named (default: preamp and latch)."""
+Writes OUT_DIR/CELL.gds for each cell named (default: every block)."""
 
+import importlib
 import os
 import sys
 
@@ -13,10 +14,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import latch
-import preamp
-
-BLOCKS = {"preamp": preamp.draw, "latch": latch.draw}
+BLOCKS = ("inswitch", "preamp", "latch", "trimdac", "dacref", "bias")
 
 
 def main(argv):
@@ -30,7 +28,7 @@ def main(argv):
             sys.exit(f"draw.py: no block named {name}")
         layout = db.Layout()
         layout.dbu = 0.001
-        BLOCKS[name](layout)
+        importlib.import_module(name).draw(layout)
         layout.write(os.path.join(out_dir, f"{name}.gds"))
 
 

@@ -5,7 +5,8 @@
 `timescale 1ns / 1ps
 
 module chukar_die #(
-    parameter int VOTES = 3
+    parameter int VOTES = 3,
+    parameter int SEED  = 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,7 +19,7 @@ module chukar_die #(
     output logic       done
 );
 
-    chukar_model model (
+    chukar_model #(.SEED(SEED)) model (
         .clk  (clk),
         .inp  (inp),
         .inn  (inn),

@@ -4,7 +4,9 @@
 
 `timescale 1ns / 1ps
 
-module chukar_model (
+module chukar_model #(
+    parameter int SEED = 1
+) (
     input  logic       clk,
     input  real        inp,
     input  real        inn,
@@ -34,7 +36,7 @@ module chukar_model (
     real supply_odd      = 5.4e-3;    // V a volt of supply, odd decisions
     real supply_even     = 7.0e-3;    // V a volt of supply, even decisions
     real vdd_nominal     = 1.8;       // V
-    int  seed            = 1;
+    int  seed            = SEED;      // noise draws, one sequence per instance
 
     real code_centre     = 31.25;     // aux currents balance here in operation
 

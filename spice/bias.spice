@@ -35,14 +35,4 @@ xm6   nref  vbn   vss   vss sky130_fd_pr__nfet_01v8 w=6   l=1 nf=1 ad=1.74 as=1.
 
 xm7   ibdac vbp   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.82 l=2 nf=1 ad=0.24 as=0.24 pd=2.22 ps=2.22   $ 1.5 uA, narrow-width effect taken in
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw1   nref  vss 1f
-cw2   vbp   vdd 2f
-cw3   ibias vss 3f
-cw4   vbn   vss 3f
-cw5   vbc   vss 2f
-
 .ends bias

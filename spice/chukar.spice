@@ -11,7 +11,8 @@
 xbias     vdd vss ibias vbn vbc ibdac                                   bias
 xinswitch vdd vss inp inn vcal cal inp_i inn_i                          inswitch
 xpreamp   vdd vss inp_i inn_i auxp auxn outp outn vbn vbc               preamp
-xtrimdac  vdd vss ibdac trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn trimdac
+xdacref   vdd vss ibdac vbn_dac steer                                   dacref
+xtrimdac  vdd vss ibdac vbn_dac steer trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn trimdac
 xlatch    vdd vss outp outn clk out outb                                latch
 
 * ------------------------------------------------------------------------------

@@ -36,13 +36,4 @@ xmcpp  inp_i    cal_b    vcal  vdd  sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=6
 xmcnn  inn_i    cal_buf  vcal  vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.16 ps=16.74  $ matches xmpn
 xmcnp  inn_i    cal_b    vcal  vdd  sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32  $ matches xmpp
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-cw1  cal_b    vss  3f
-cw2  cal_buf  vss  3f
-cw3  inp_i    vss  2f
-cw4  inn_i    vss  2f
-
 .ends inswitch

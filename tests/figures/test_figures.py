@@ -109,6 +109,30 @@ def test_trim_refuses_short_sweep_and_falling_table():
         figures.trim(*trim_log(0, step=-1.1e-3), VDD)
 
 
+# ------------------------------------------------------------------------------
+# Supply sensitivity
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, slope", [("supply_rising.log", 2.0), ("supply_falling.log", -2.0)])
+def test_supply_known_answer_both_signs(case, slope):
+    result = figures.supply(read(case)[0])
+    assert result["supply_mv_per_v"] == pytest.approx(2.0)
+    assert result["supply_slope_mv_per_v"] == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("case", ["supply_unfinished.log", "supply_garbled.log"])
+def test_supply_refuses_broken_logs(case):
+    with pytest.raises(figures.BadRun):
+        figures.supply(read(case)[0])
+
+
+def test_supply_refuses_missing_end():
+    found = read("supply_rising.log")[0]
+    del found["vth_supply_low"]
+    with pytest.raises(figures.BadRun):
+        figures.supply(found)
+
+
 def test_crossing_interpolates_and_clamps():
     rising = [(-0.004, -0.0432), (-0.002, -0.0272), (0.0, -0.0112), (0.002, 0.0048), (0.004, 0.0208)]
     assert figures.crossing(rising) == pytest.approx(1.4e-3)

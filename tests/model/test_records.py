@@ -4,6 +4,7 @@
 
 import math
 import random
+import subprocess
 import sys
 from pathlib import Path
 
@@ -107,3 +108,18 @@ def test_ramp_garbled_fails():
     text = ramp_log([4] * records.FULL_SCALE, {8: [1, 2]}).replace("density 7\n", "density 7x\n", 1)
     with pytest.raises(records.RecordError, match="unreadable"):
         records.ramp_figures(text)
+
+
+# ------------------------------------------------------------------------------
+# Noise seed per instance
+# ------------------------------------------------------------------------------
+
+def test_each_model_instance_draws_its_own_noise(tmp_path):
+    sources = [ROOT / "model" / "chukar_model.sv", CASES / "noise_seed_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "noise_seed_tb", "-o", str(tmp_path / "tb.vvp"), *map(str, sources)],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
+    found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    assert int(found["draws_differ"]) == 20
+    assert int(found["draws_same"]) == 20
+
