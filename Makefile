@@ -11,7 +11,7 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots flow signoff pending seed-check noise-parts clean
+.PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry symmetry-swings flow signoff pending seed-check noise-parts clean
 
 all: kit $(COSIM) $(CALTOP) $(PROBE) layout
 
@@ -71,7 +71,7 @@ SEED   ?= 0
 calibrate: kit all
 	python3 bench/calibrate_die.py $(CORNER) $(SEED) $(BUILD)/calibrate/$(CORNER)_seed$(SEED)
 
-test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots
+test: test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry
 
 test-probe:
 	tests/probe/run.sh $(BUILD)/tests/probe
@@ -99,6 +99,12 @@ test-flow:
 
 test-plots:
 	python3 -m pytest -q tests/plots
+
+test-supply:
+	python3 -m pytest -q tests/supply
+
+test-symmetry:
+	python3 -m pytest -q tests/symmetry
 
 # chukar_cal through ORFS to 6_final.odb, with its two figures
 flow:
@@ -147,6 +153,10 @@ ripple-phase: all
 # trim, delay, function and calibrate at the range crossings
 crossings: all
 	python3 bench/sweep/crossings.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/crossings $(SWEEP_OPTIONS)
+
+# event swings of the symmetry bench from one schematic run at tt (committed)
+symmetry-swings: all
+	python3 bench/symmetry_swings.py $(BUILD)/symmetry-swings
 
 # noise of the ff_hot noise bench by device (recorded in doc/)
 noise-parts: all

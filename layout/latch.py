@@ -6,46 +6,34 @@ from collections import Counter
 
 import klayout.db as db
 
+from shapes import BAR, CUT, ENDCAP, IMPLANT, LICON, LVTN, MCON, RING, centred, cuts, label, poly_contact, rect, snap
+
 # ------------------------------------------------------------------------------
-# Layers and dimensions (um)
+# Dimensions (um)
 # ------------------------------------------------------------------------------
 
-LAYERS = {
-    "nwell": (64, 20),  "diff":  (65, 20),  "tap":   (65, 44),  "poly":  (66, 20),
-    "licon": (66, 44),  "li1":   (67, 20),  "mcon":  (67, 44),  "met1":  (68, 20),
-    "via":   (68, 44),  "met2":  (69, 20),  "nsdm":  (93, 44),  "psdm":  (94, 20),
-    "npc":   (95, 20),  "lvtn":  (125, 44), "label": (68, 5),
-}
-
-GRID        = 0.005
-CUT         = 0.17      # licon and mcon
-LICON_PITCH = 0.34
-MCON_PITCH  = 0.36
 VIA         = 0.15
+VIA2        = 0.20
 LICON_END   = 0.06      # diffusion beyond a strip's end licons
 LI_END      = 0.08      # li1 beyond a licon on two opposite sides
 MCON_END    = 0.06      # met1 beyond an mcon at a riser's end
 VIA_SIDE    = 0.055     # met1 and met2 around a via
 VIA_END     = 0.085     # met2 beyond the via at a track's end
 SD          = 0.36      # source or drain strip along the channel
-ENDCAP      = 0.13
-BAR_GAP     = 0.20      # diffusion edge to gate bar
-BAR         = 0.33      # gate bar, also the poly and li1 pad of a gate contact
+GATE_GAP    = 0.20      # diffusion edge to gate bar
 PAD_X       = 0.30      # gate contact centre beyond the diffusion end
 NPC         = 0.37
 PAD_REACH   = PAD_X + NPC / 2
 STUB        = 0.32      # met1 riser, wide enough to hold a via
 GAP         = 0.30      # between device footprints
-RING        = 0.41      # tap ring
 RING_FAR    = 0.45      # diffusion or gate contact to ring
 RING_BAR    = 0.30      # gate bar to ring
 WELL        = 0.18
-IMPLANT     = 0.125
-LVTN        = 0.18
-TRACK       = 0.40      # met2 pitch in the channel
+TRACK       = 0.46      # met2 pitch, leaves room for a via2 pad on any track
 CHANNEL     = 0.40      # ring to the outer tracks
-OVERHANG    = 0.10      # riser of an untracked net beyond the ring
 SPACE       = 0.14      # met1 and met2
+WIDE        = 0.50      # met3 straps and columns
+LANDING     = (0.30, 0.38)      # met2 under a via2, across and along the track
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -55,124 +43,98 @@ SPACE       = 0.14      # met1 and met2
 # two of its devices. The stick string alternates strip and gate nets from
 # left to right ("-" is an uncontacted strip), w is per finger, and pads gives
 # the side of each distinct gate net's contact (l, r or b for both). mc2p,
-# mo1p and mo2p are folded into two fingers to keep the PMOS row low, and LVS
-# merges the fingers back into the schematic's single devices.
+# mo1p and mo2p are folded into two fingers to keep the PMOS rows low, and
+# LVS merges the fingers back into the schematic's single devices.
 #
 #   name     kind    w     l     sticks                          pads
 DEVICES = [
-    ("mc1n", "n",    0.42, 0.15, "vss clk clk_b",                "l"),
-    ("mc2n", "n",    1.00, 0.15, "vss clk_b clk_buf",            "l"),
-    ("mi3n", "n",    0.84, 0.15, "vss xp_b set_n",               "r"),
     ("mi1n", "n",    0.42, 0.15, "xp_b xp vss",                  "r"),
     ("m3",   "n",    1.00, 0.30, "dp xn xp xn dp",               "l"),
     ("m1",   "nlvt", 2.00, 0.30, "tail inp dp inp tail",         "l"),
     ("mt",   "n",    1.00, 0.15, "vss clk_buf tail clk_buf vss", "b"),
-    ("m2",   "nlvt", 2.00, 0.30, "tail inn dn inn tail",         "r"),
-    ("m4",   "n",    1.00, 0.30, "dn xp xn xp dn",               "r"),
-    ("mi2n", "n",    0.42, 0.15, "vss xn xn_b",                  "l"),
-    ("mi4n", "n",    0.84, 0.15, "vss xn_b reset_n",             "l"),
-    ("ms",   "n",    0.84, 0.15, "vss set_n - qb q",             "lr"),
-    ("mb",   "n",    0.84, 0.15, "qb q - reset_n vss",           "lr"),
-    ("mo1n", "n",    0.84, 0.15, "vss qb out",                   "l"),
-    ("mo2n", "n",    0.84, 0.15, "vss q outb",                   "l"),
 
-    ("mc1p", "p",    0.84, 0.15, "vdd clk clk_b",                "l"),
-    ("mc2p", "p",    1.00, 0.15, "vdd clk_b clk_buf clk_b vdd",  "l"),
-    ("mi3p", "p",    0.84, 0.15, "vdd xp_b set_n",               "r"),
     ("mi1p", "p",    0.42, 0.15, "xp_b xp vdd",                  "r"),
     ("mr3",  "p",    0.42, 0.15, "vdd clk_buf dp",               "l"),
     ("m5",   "p",    1.00, 0.15, "vdd xn xp",                    "l"),
     ("mr12", "p",    0.42, 0.15, "xp clk_buf vdd clk_buf xn",    "b"),
-    ("m6",   "p",    1.00, 0.15, "xn xp vdd",                    "r"),
-    ("mr4",  "p",    0.42, 0.15, "dn clk_buf vdd",               "r"),
-    ("mi2p", "p",    0.42, 0.15, "vdd xn xn_b",                  "l"),
+
+    ("mc1n", "n",    0.42, 0.15, "vss clk clk_b",                "l"),
+    ("mc2n", "n",    1.00, 0.15, "vss clk_b clk_buf",            "l"),
+    ("mi3n", "n",    0.84, 0.15, "vss xp_b set_n",               "r"),
+    ("mi4n", "n",    0.84, 0.15, "vss xn_b reset_n",             "l"),
+    ("ms",   "n",    0.84, 0.15, "vss set_n - qb q",             "lr"),
+    ("mb",   "n",    0.84, 0.15, "qb q - reset_n vss",           "lr"),
+    ("mo1n", "n",    0.84, 0.15, "vss qb out",                   "l"),
+    ("mo2n", "n",    0.84, 0.15, "vss q outb",                   "r"),
+
+    ("mc1p", "p",    0.84, 0.15, "vdd clk clk_b",                "l"),
+    ("mc2p", "p",    1.00, 0.15, "vdd clk_b clk_buf clk_b vdd",  "l"),
+    ("mi3p", "p",    0.84, 0.15, "vdd xp_b set_n",               "r"),
     ("mi4p", "p",    0.84, 0.15, "vdd xn_b reset_n",             "l"),
     ("ms1p", "p",    0.84, 0.15, "vdd set_n q",                  "l"),
     ("ms2p", "p",    0.42, 0.15, "q qb vdd",                     "r"),
     ("mb2p", "p",    0.42, 0.15, "vdd q qb",                     "l"),
     ("mb1p", "p",    0.84, 0.15, "qb reset_n vdd",               "r"),
     ("mo1p", "p",    0.84, 0.15, "vdd qb out qb vdd",            "l"),
-    ("mo2p", "p",    0.84, 0.15, "vdd q outb q vdd",             "l"),
+    ("mo2p", "p",    0.84, 0.15, "vdd q outb q vdd",             "r"),
 ]
 
-# Slices hold an NMOS and a PMOS group, aligned on the side facing the
-# StrongARM's axis at x = 0, so that inverter pairs share their columns.
+# The right half of the StrongARM is drawn as the mirror image of its left
+# half, so that xp and xn, dp and dn, and inp and inn see the same shapes.
+MIRROR_NETS    = {"xp": "xn", "dp": "dn", "inp": "inn", "xp_b": "xn_b"}
+MIRROR_DEVICES = {"mi1n": "mi2n", "m3": "m4", "m1": "m2", "mi1p": "mi2p", "mr3": "mr4", "m5": "m6"}
+
+# Each band is an NMOS row and a PMOS row facing a met2 channel. Slices hold
+# an NMOS and a PMOS group aligned on the side facing the axis at x = 0, so
+# that inverter pairs share their columns, and run from the axis outward.
 #
-#   NMOS     PMOS
-FLOORPLAN = {
-    "left": [
-        ("mc1n", "mc1p"),
-        ("mc2n", "mc2p"),
-        ("mi3n", "mi3p"),
-        ("mi1n", "mi1p"),
-        ("m3",   "mr3"),
-        ("m1",   "m5"),
-    ],
-    "axis": ("mt", "mr12"),
-    "right": [
-        ("m2",   "m6"),
-        ("m4",   "mr4"),
-        ("mi2n", "mi2p"),
-        ("mi4n", "mi4p"),
-        ("ms",   "ms1p ms2p"),
-        ("mb",   "mb2p mb1p"),
-        ("mo1n", "mo1p"),
-        ("mo2n", "mo2p"),
-    ],
+#   NMOS           PMOS
+BANDS = {
+    "strongarm": {
+        "axis":  ("mt",        "mr12"),
+        "left":  [("m1",       "m5"),
+                  ("m3",       "mr3"),
+                  ("mi1n",     "mi1p")],
+        "right": "mirror",
+    },
+    "logic": {
+        "axis":  ("mc1n mc2n", "mc1p mc2p"),
+        "left":  [("mi3n",     "mi3p"),
+                  ("ms",       "ms1p ms2p"),
+                  ("mo1n",     "mo1p")],
+        "right": [("mi4n",     "mi4p"),
+                  ("mb",       "mb2p mb1p"),
+                  ("mo2n",     "mo2p")],
+    },
 }
 
-# met2 tracks in the channel, from the NMOS side up. set_n, quiet while the
-# StrongARM decides, lies between xp and xn, and neither qb nor q reaches over
-# the StrongARM, so xp and xn see no neighbour on their outer sides there.
-# clk_buf must lie above both, which leaves it closer to xn.
-TRACKS = [
-    "clk clk_b xp_b dp dn xn_b reset_n out outb",
-    "tail",
-    "qb",
-    "xp",
-    "set_n",
-    "xn",
-    "q",
-    "clk_buf",
-]
+# met2 tracks of each channel, counted from the NMOS row. xp and xn lie
+# between two vss shields, and every xp and xn riser spans both of their
+# tracks, so that clk_buf and tail reach the two nodes alike.
+TRACKS = {
+    "strongarm": ["dp dn", "tail", "vss", "xp", "xn", "vss", "clk_buf"],
+    "logic":     ["out outb", "set_n reset_n", "qb", "q", "xp_b xn_b", "clk_b", "clk_buf", "clk"],
+}
+PAIRS = {"strongarm": ("xp", "xn"), "logic": None}
 
-PORTS = ["vdd", "vss", "inp", "inn", "clk", "out", "outb"]
+# nets carried between the channels on met3
+COLUMNS = ["clk_buf", "xp_b", "xn_b"]
 
 # ------------------------------------------------------------------------------
-# Shapes
+# Device table
 # ------------------------------------------------------------------------------
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+def mirrored(device):
+    name, kind, w, l, sticks, pads = device
+    nets = [MIRROR_NETS.get(net, net) for net in reversed(sticks.split())]
+    swap = {"l": "r", "r": "l", "b": "b"}
+    return MIRROR_DEVICES[name], kind, w, l, " ".join(nets), "".join(swap[side] for side in reversed(pads))
 
 
-def rect(cell, layer, x1, y1, x2, y2):
-    box = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
-
-
-def square(cell, layer, x, y, size):
-    x, y = snap(x), snap(y)
-    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def cuts(cell, layer, across, start, stop, pitch, along_x=False):
-    """Centres a line of cuts between start and stop and returns their centres."""
-    count = int((stop - start - CUT) / pitch + 1e-6) + 1
-    first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
-    centres = [first + i * pitch for i in range(count)]
-    for centre in centres:
-        if along_x:
-            square(cell, layer, centre, across, CUT)
-        else:
-            square(cell, layer, across, centre, CUT)
-    return centres
-
-
-def label(cell, text, x, y):
-    cell.shapes(cell.layout().layer(*LAYERS["label"])).insert(db.DText(text, snap(x), snap(y)))
-
+MIRROR_NETS |= {right: left for left, right in MIRROR_NETS.items()}
+ALL_DEVICES = {device[0]: device for device in DEVICES}
+ALL_DEVICES |= {mirrored(device)[0]: mirrored(device) for device in DEVICES if device[0] in MIRROR_DEVICES}
 
 # ------------------------------------------------------------------------------
 # Transistors
@@ -188,26 +150,24 @@ def footprint(device):
     return left, (gates + 1) * SD + gates * l, right
 
 
-def gate_contact(cell, x, y):
-    square(cell, "poly", x, y, BAR)
-    square(cell, "npc", x, y, NPC)
-    square(cell, "licon", x, y, CUT)
-    square(cell, "li1", x, y, BAR)
-    square(cell, "mcon", x, y, CUT)
+def line(cell, layer, across, start, stop, pitch):
+    """A column of cuts centred between start and stop, with their centres."""
+    found = cuts(cell, layer, across - CUT / 2, start, across + CUT / 2, stop, CUT, pitch)
+    return [y for _, y in found]
 
 
 def mos(cell, x, toward, device, rail):
     """Draws a device whose diffusion meets y = 0 on the channel side.
 
     toward is +1 when the channel lies above. Returns the met1 risers it needs
-    as (net, x, y of the far end)."""
+    as (net, x, y of the far end) and its gate contacts as (net, x, y)."""
     _, kind, w, l, sticks, pads = device
     nets = sticks.split()
     strips, gates = nets[0::2], nets[1::2]
     supply = "vdd" if kind == "p" else "vss"
     far = -toward * w
     _, length, _ = footprint(device)
-    risers = []
+    risers, contacts = [], []
 
     rect(cell, "diff", x, 0, x + length, far)
     if kind == "nlvt":
@@ -223,33 +183,35 @@ def mos(cell, x, toward, device, rail):
             continue
         centre = x0 + SD / 2
         low, high = min(0, far), max(0, far)
-        licons = cuts(cell, "licon", centre, low + LICON_END, high - LICON_END, LICON_PITCH)
+        licons = line(cell, "licon", centre, low + LICON_END, high - LICON_END, LICON)
         low = min(low, licons[0] - CUT / 2 - LI_END)
         high = max(high, licons[-1] + CUT / 2 + LI_END)
         rect(cell, "li1", centre - CUT / 2, low, centre + CUT / 2, high)
         if net == supply:
             rect(cell, "li1", centre - CUT / 2, low if toward > 0 else high, centre + CUT / 2, rail)
             continue
-        mcons = cuts(cell, "mcon", centre, low, high, MCON_PITCH)
+        mcons = line(cell, "mcon", centre, low, high, MCON)
         end = mcons[0] - CUT / 2 - MCON_END if toward > 0 else mcons[-1] + CUT / 2 + MCON_END
         risers.append((net, centre, end))
 
     # gates
-    bar_near, bar_far = toward * BAR_GAP, toward * (BAR_GAP + BAR)
+    bar_near, bar_far = toward * GATE_GAP, toward * (GATE_GAP + BAR)
     for low, high, _ in fingers:
         rect(cell, "poly", low, far - toward * ENDCAP, high, bar_far)
     for net, side in zip(dict.fromkeys(gates), pads):
         own = [f for f in fingers if f[2] == net]
         low, high = own[0][0], own[-1][1]
-        pad_y = toward * (BAR_GAP + BAR / 2)
+        pad_y = toward * (GATE_GAP + BAR / 2)
         for pad_side, pad_x in (("l", x - PAD_X), ("r", x + length + PAD_X)):
             if side in (pad_side, "b"):
-                gate_contact(cell, pad_x, pad_y)
+                poly_contact(cell, pad_x, pad_y)
+                centred(cell, "mcon", pad_x, pad_y, CUT)
                 low, high = min(low, pad_x - BAR / 2), max(high, pad_x + BAR / 2)
                 risers.append((net, pad_x, pad_y - toward * (CUT / 2 + MCON_END)))
+                contacts.append((net, pad_x, pad_y))
         rect(cell, "poly", low, bar_near, high, bar_far)
 
-    return risers
+    return risers, contacts
 
 
 # ------------------------------------------------------------------------------
@@ -257,28 +219,31 @@ def mos(cell, x, toward, device, rail):
 # ------------------------------------------------------------------------------
 
 
-def place():
-    """Returns the NMOS and PMOS rows as (device, x of the diffusion)."""
-    devices = {device[0]: device for device in DEVICES}
+def place(band):
+    """Returns the NMOS and PMOS rows of a band as (device, x of the diffusion)."""
+    plan = BANDS[band]
     rows = ([], [])
 
     def group(names):
-        members = [devices[name] for name in names.split()]
+        members = [ALL_DEVICES[name] for name in names.split()]
         return members, sum(sum(footprint(d)) for d in members) + GAP * (len(members) - 1)
 
     def put(row, members, start):
         for device in members:
             before, length, after = footprint(device)
-            row.append((device, start + before))
+            row.append((device, snap(start + before)))
             start += before + length + after + GAP
 
-    axis = [group(names) for names in FLOORPLAN["axis"]]
+    axis = [group(names) for names in plan["axis"]]
     for row, (members, width) in zip(rows, axis):
         put(row, members, snap(-width / 2))
     half = max(width for _, width in axis) / 2
 
-    for side, toward in (("left", -1), ("right", 1)):
-        slices = FLOORPLAN[side][::-1] if toward < 0 else FLOORPLAN[side]
+    right = plan["right"]
+    if right == "mirror":
+        right = [tuple(" ".join(MIRROR_DEVICES[name] for name in names.split()) for names in pair)
+                 for pair in plan["left"]]
+    for toward, slices in ((-1, plan["left"]), (1, right)):
         edge = half
         for pair in slices:
             groups = [group(names) for names in pair]
@@ -308,29 +273,32 @@ def ring(cell, x1, y1, x2, y2, implant, rail):
         rect(cell, layer, right - grow, bottom - grow, right + grow, top + grow)
 
     # licons clear of the corners, where li1 would enclose them on two adjacent sides only
-    inset = LICON_PITCH - CUT / 2
+    inset = LICON - CUT / 2
     for y in (bottom, top):
-        cuts(cell, "licon", y, left + inset, right - inset, LICON_PITCH, along_x=True)
+        cuts(cell, "licon", left + inset, y - CUT / 2, right - inset, y + CUT / 2, CUT, LICON)
     for x in (left, right):
-        cuts(cell, "licon", x, bottom + inset, top - inset, LICON_PITCH)
+        line(cell, "licon", x, bottom + inset, top - inset, LICON)
 
-    cuts(cell, "mcon", rail, left - CUT / 2, right + CUT / 2, MCON_PITCH, along_x=True)
+    cuts(cell, "mcon", left - CUT / 2, rail - CUT / 2, right + CUT / 2, rail + CUT / 2, CUT, MCON)
     rect(cell, "met1", left - half, rail - half, right + half, rail + half)
 
 
 def draw_row(layout, name, spots, toward, span):
-    """Draws a row of devices in its ring. Returns the cell, its risers, the
-    rail's y and the y of the ring's outer edge on the channel side."""
+    """Draws a row of devices in its ring. Returns the cell, its risers, its
+    gate contacts, the rail's y and the y of the ring's outer edge on the
+    channel side."""
     cell = layout.create_cell(name)
-    pmos = toward < 0
+    pmos = spots[0][0][1] == "p"
     w_max = max(device[2] for device, _ in spots)
     far = -toward * (w_max + RING_FAR)
-    near = toward * (BAR_GAP + BAR + RING_BAR)
+    near = toward * (GATE_GAP + BAR + RING_BAR)
     rail = far - toward * RING / 2
 
-    risers = []
+    risers, contacts = [], []
     for device, x in spots:
-        risers += mos(cell, x, toward, device, rail)
+        found = mos(cell, x, toward, device, rail)
+        risers += found[0]
+        contacts += found[1]
 
     first = min(x for _, x in spots)
     last = max(x + footprint(device)[1] for device, x in spots)
@@ -341,69 +309,150 @@ def draw_row(layout, name, spots, toward, span):
     ring(cell, x1, min(far, near), x2, max(far, near), "nsdm" if pmos else "psdm", rail)
     if pmos:
         reach = RING + WELL
-        rect(cell, "nwell", x1 - reach, near - reach, x2 + reach, far + reach)
-    return cell, risers, rail, near + toward * RING
+        rect(cell, "nwell", x1 - reach, min(far, near) - reach, x2 + reach, max(far, near) + reach)
+    return cell, risers, contacts, rail, near + toward * RING
 
 
 # ------------------------------------------------------------------------------
-# Channel
+# Channels
 # ------------------------------------------------------------------------------
 
 
-def plan_channel(risers):
-    """Returns the track of every net with two or more risers as
-    {net: (level, span)}, after checking TRACKS against the risers."""
-    everything = risers["n"] + risers["p"]
-    count = Counter(net for net, _, _ in everything)
-    reach = VIA / 2 + VIA_END
-    spans = {}
-    for net, x, _ in everything:
-        if count[net] > 1:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x - reach), max(high, x + reach))
-
-    levels = {net: k for k, nets in enumerate(TRACKS) for net in nets.split()}
-    if set(levels) != set(spans):
-        raise RuntimeError(f"latch: TRACKS must list exactly {sorted(spans)}")
-    for k, nets in enumerate(TRACKS):
-        ordered = sorted(nets.split(), key=lambda net: spans[net][0])
-        for left, right in zip(ordered, ordered[1:]):
-            if spans[left][1] + SPACE > spans[right][0]:
-                raise RuntimeError(f"latch: {left} and {right} overlap on track {k}")
-
-    # a PMOS riser ends above an NMOS riser of another net in its column
-    for upper, x_upper, _ in risers["p"]:
-        for lower, x_lower, _ in risers["n"]:
-            apart = abs(x_upper - x_lower)
-            if apart >= STUB + SPACE or upper not in spans or lower not in spans:
-                continue
-            if upper != lower and levels[upper] <= levels[lower]:
-                raise RuntimeError(f"latch: {upper} must lie above {lower} at x = {x_upper:.3f}")
-    return {net: (levels[net], spans[net]) for net in spans}
+def depth(band):
+    return 2 * CHANNEL + (len(TRACKS[band]) - 1) * TRACK
 
 
-def route(cell, risers, tracks, edges):
-    """Draws the tracks, counted up from the NMOS ring's edge, and the risers."""
-    enclosure = VIA / 2 + VIA_SIDE
-    for net, (level, (low, high)) in tracks.items():
-        y = edges["n"] + CHANNEL + level * TRACK
-        rect(cell, "met2", low, y - enclosure, high, y + enclosure)
+class Channel:
+    """met2 tracks between an NMOS row edge and a PMOS row edge.
 
-    for row, toward in (("n", 1), ("p", -1)):
-        for net, x, end in risers[row]:
-            if net not in tracks:
-                rect(cell, "met1", x - STUB / 2, end, x + STUB / 2, edges[row] + toward * OVERHANG)
-                continue
-            y = edges["n"] + CHANNEL + tracks[net][0] * TRACK
-            rect(cell, "met1", x - STUB / 2, end, x + STUB / 2, y + toward * enclosure)
+    Levels count from the NMOS edge, and sign is the direction from the
+    NMOS row into the channel."""
 
-            # a PMOS riser close to an NMOS riser of its own net joins it on met1
-            twin = [other for name, other, _ in risers["n"] if name == net and abs(other - x) < STUB + SPACE]
-            if row == "p" and twin:
-                low, high = sorted((x, twin[0]))
-                rect(cell, "met1", low - STUB / 2, y - enclosure, high + STUB / 2, y + enclosure)
-            else:
-                square(cell, "via", x, y, VIA)
+    def __init__(self, band, n_edge, sign):
+        self.band, self.n_edge, self.sign = band, n_edge, sign
+        self.levels = {}
+        for level, nets in enumerate(TRACKS[band]):
+            for net in nets.split():
+                self.levels.setdefault(net, level)
+        self.p_edge = n_edge + sign * depth(band)
+
+    def y(self, net):
+        return self.n_edge + self.sign * (CHANNEL + self.levels[net] * TRACK)
+
+    def reach(self, net, row):
+        """Level that a riser of net from row runs to, both tracks of the pair
+        for its nets."""
+        pair = PAIRS[self.band]
+        if pair and net in pair:
+            levels = [self.levels[name] for name in pair]
+            return max(levels) if row == "n" else min(levels)
+        return self.levels[net]
+
+    def plan(self, risers, ends):
+        """Spans of the tracked nets from their risers and the other points
+        (ends) that they must reach, after checking TRACKS against them."""
+        points = [(net, x) for row in "np" for net, x, _ in risers[row]] + ends
+        count = Counter(net for net, _ in points)
+        reach = VIA / 2 + VIA_END
+        spans = {}
+        for net, x in points:
+            if count[net] > 1:
+                low, high = spans.get(net, (x, x))
+                spans[net] = (min(low, x - reach), max(high, x + reach))
+
+        straight = self.straight(risers, ends)
+        wanted = set(spans) - set(straight)
+        listed = set(self.levels) - {"vss"}
+        if wanted != listed:
+            raise RuntimeError(f"latch: TRACKS of {self.band} must list exactly {sorted(wanted)}")
+        for level, nets in enumerate(TRACKS[self.band]):
+            ordered = sorted((net for net in nets.split() if net != "vss"), key=lambda net: spans[net][0])
+            for left, right in zip(ordered, ordered[1:]):
+                if spans[left][1] + SPACE > spans[right][0]:
+                    raise RuntimeError(f"latch: {left} and {right} overlap on track {level}")
+
+        # a PMOS riser ends beyond an NMOS riser of another net in its column
+        routed = wanted | set(straight)
+        for upper, x_upper, _ in risers["p"]:
+            for lower, x_lower, _ in risers["n"]:
+                if abs(x_upper - x_lower) >= STUB + SPACE or upper == lower:
+                    continue
+                if upper not in routed or lower not in routed:
+                    continue
+                if upper in straight or lower in straight:
+                    raise RuntimeError(f"latch: {upper} and {lower} share the column at x = {x_upper:.3f}")
+                if self.reach(upper, "p") <= self.reach(lower, "n"):
+                    raise RuntimeError(f"latch: {upper} must lie beyond {lower} at x = {x_upper:.3f}")
+        self.spans = {net: spans[net] for net in wanted}
+        self.straight_nets = straight
+        return self.spans
+
+    @staticmethod
+    def straight(risers, ends):
+        """Nets with one NMOS and one PMOS riser in one column and nothing
+        else, which join on met1 across the channel."""
+        found = []
+        others = {net for net, _ in ends}
+        for net, x, _ in risers["n"]:
+            mates = [other for name, other, _ in risers["p"] if name == net]
+            alone = [name for name, _, _ in risers["n"]].count(net) == 1
+            if alone and len(mates) == 1 and abs(mates[0] - x) < 1e-6 and net not in others:
+                found.append(net)
+        return found
+
+    def draw(self, cell, risers, shield):
+        """Draws the tracks, the shields from x = -shield to shield, and the
+        risers."""
+        enclosure = VIA / 2 + VIA_SIDE
+        for net, (low, high) in self.spans.items():
+            y = self.y(net)
+            rect(cell, "met2", low, y - enclosure, high, y + enclosure)
+        for level, nets in enumerate(TRACKS[self.band]):
+            if nets == "vss":
+                y = self.n_edge + self.sign * (CHANNEL + level * TRACK)
+                reach = shield + VIA / 2 + VIA_END
+                rect(cell, "met2", -reach, y - enclosure, reach, y + enclosure)
+                for x in (-shield, shield):
+                    centred(cell, "via", x, y, VIA)
+
+        for row, toward in (("n", self.sign), ("p", -self.sign)):
+            for net, x, end in risers[row]:
+                if net in self.straight_nets:
+                    if row == "n":
+                        rect(cell, "met1", x - STUB / 2, end, x + STUB / 2,
+                             next(e for name, _, e in risers["p"] if name == net))
+                    continue
+                if net not in self.spans:
+                    continue
+                y = self.y(net)
+                stop = self.n_edge + self.sign * (CHANNEL + self.reach(net, row) * TRACK) + toward * enclosure
+                rect(cell, "met1", x - STUB / 2, end, x + STUB / 2, stop)
+
+                # a PMOS riser close to an NMOS riser of its own net joins it on met1
+                twin = [other for name, other, _ in risers["n"] if name == net and abs(other - x) < STUB + SPACE]
+                if row == "p" and twin:
+                    low, high = sorted((x, twin[0]))
+                    rect(cell, "met1", low - STUB / 2, y - enclosure, high + STUB / 2, y + enclosure)
+                else:
+                    centred(cell, "via", x, y, VIA)
+
+
+def landing(cell, x, y, low="met2"):
+    """via2 from a met2 track, or from met1 through a via, up to met3."""
+    if low == "met1":
+        centred(cell, "via", x, y, VIA)
+        centred(cell, "met1", x, y, STUB, LANDING[1])
+    centred(cell, "met2", x, y, *LANDING)
+    centred(cell, "via2", x, y, VIA2)
+    centred(cell, "met3", x, y, WIDE)
+
+
+def rail_stack(cell, x, y):
+    """met1 rail up to met3."""
+    centred(cell, "via", x, y, VIA)
+    centred(cell, "met2", x, y, LANDING[1])
+    centred(cell, "via2", x, y, VIA2)
+    centred(cell, "met3", x, y, WIDE)
 
 
 # ------------------------------------------------------------------------------
@@ -413,26 +462,96 @@ def route(cell, risers, tracks, edges):
 
 def draw(layout):
     top = layout.create_cell("latch")
-    n_spots, p_spots = place()
-    n_low, n_high = extent(n_spots)
-    p_low, p_high = extent(p_spots)
-    span = (min(n_low, p_low), max(n_high, p_high))
+    rows = {band: place(band) for band in BANDS}
+    spots = [spot for band in rows.values() for row in band for spot in row]
+    span = extent(spots)
+    span = (min(span[0], -span[1]), max(span[1], -span[0]))
 
-    n_cell, n_risers, n_rail, n_edge = draw_row(layout, "latch_nmos", n_spots, 1, span)
-    p_cell, p_risers, p_rail, p_edge = draw_row(layout, "latch_pmos", p_spots, -1, span)
-    risers = {"n": n_risers, "p": p_risers}
-    tracks = plan_channel(risers)
-    edges = {"n": n_edge, "p": n_edge + 2 * CHANNEL + (len(TRACKS) - 1) * TRACK}
-    shift = snap(edges["p"] - p_edge)
-    risers["p"] = [(net, x, end + shift) for net, x, end in p_risers]
-
+    # logic band at the bottom: NMOS row, channel, PMOS row
+    n_cell, n_risers, _, n_rail, n_edge = draw_row(layout, "latch_logic_nmos", rows["logic"][0], 1, span)
+    p_cell, p_risers, _, p_rail, p_edge = draw_row(layout, "latch_logic_pmos", rows["logic"][1], -1, span)
+    logic = Channel("logic", n_edge, 1)
+    p_shift = snap(logic.p_edge - p_edge)
     top.insert(db.DCellInstArray(n_cell.cell_index(), db.DTrans(0, 0)))
-    top.insert(db.DCellInstArray(p_cell.cell_index(), db.DTrans(0, shift)))
-    route(top, risers, tracks, edges)
+    top.insert(db.DCellInstArray(p_cell.cell_index(), db.DTrans(0, p_shift)))
+    logic_risers = {"n": n_risers, "p": [(net, x, end + p_shift) for net, x, end in p_risers]}
+    vdd_rail = p_rail + p_shift
+
+    # StrongARM band above, its PMOS ring sharing the vdd rail side
+    sa_p_cell, sa_p_risers, _, sa_p_rail, sa_p_edge = draw_row(
+        layout, "latch_strongarm_pmos", rows["strongarm"][1], 1, span)
+    sa_shift = snap(vdd_rail - sa_p_rail)
+    sa_n_cell, sa_n_risers, sa_contacts, sa_n_rail, sa_n_edge = draw_row(
+        layout, "latch_strongarm_nmos", rows["strongarm"][0], -1, span)
+    strongarm = Channel("strongarm", snap(sa_p_edge + sa_shift + depth("strongarm")), -1)
+    n_shift = snap(strongarm.n_edge - sa_n_edge)
+    top.insert(db.DCellInstArray(sa_p_cell.cell_index(), db.DTrans(0, sa_shift)))
+    top.insert(db.DCellInstArray(sa_n_cell.cell_index(), db.DTrans(0, n_shift)))
+    sa_risers = {"n": [(net, x, end + n_shift) for net, x, end in sa_n_risers],
+                 "p": [(net, x, end + sa_shift) for net, x, end in sa_p_risers]}
+    top_rail = sa_n_rail + n_shift
+
+    # met3 columns between the channels: clk_buf on the axis, xp_b and xn_b
+    # from the straight columns of the buffer inverters
+    columns = {"clk_buf": 0.0}
+    for net in ("xp_b", "xn_b"):
+        columns[net] = next(x for name, x, _ in sa_risers["n"] if name == net)
+    sa_ends = [("clk_buf", columns["clk_buf"])]
+    logic_ends = [(net, x) for net, x in columns.items()]
+
+    # clk crosses the slice, out and outb leave at the bottom
+    edge = span[1] + RING_FAR + RING + WELL
+    inside = edge - VIA / 2 - VIA_END
+    logic_ends += [("clk", -inside), ("clk", inside)]
+    exits = {net: next(x for name, x, _ in logic_risers["n"] if name == net) for net in ("out", "outb")}
+    logic_ends += list(exits.items())
+
+    strongarm.plan(sa_risers, sa_ends)
+    logic.plan(logic_risers, logic_ends)
+    ring_side = span[1] + RING_FAR + RING / 2
+    strongarm.draw(top, sa_risers, ring_side)
+    logic.draw(top, logic_risers, ring_side)
+
+    # columns
+    for net, x in columns.items():
+        low = "met1" if net in strongarm.straight_nets else "met2"
+        y_top = strongarm.y("clk_buf")
+        landing(top, x, y_top, low)
+        landing(top, x, logic.y(net))
+        rect(top, "met3", x - WIDE / 2, logic.y(net), x + WIDE / 2, y_top)
+    enclosure = VIA / 2 + VIA_SIDE
+
+    # vss shields reach the StrongARM ring sides on met1
+    lowest = min(strongarm.n_edge + strongarm.sign * (CHANNEL + level * TRACK)
+                 for level, nets in enumerate(TRACKS["strongarm"]) if nets == "vss")
+    for x in (-ring_side, ring_side):
+        rect(top, "met1", x - RING / 2, lowest - enclosure, x + RING / 2, top_rail)
+        line(top, "mcon", x, strongarm.n_edge + RING, top_rail - RING, MCON)
+
+    # both vss rails joined on met3 at the sides
+    for x in (-ring_side, ring_side):
+        for y in (n_rail, top_rail):
+            rail_stack(top, x, y)
+        rect(top, "met3", x - WIDE / 2, n_rail, x + WIDE / 2, top_rail)
+
+    # inputs up to the top edge, outputs down to the bottom edge
+    top_edge = top_rail + RING / 2
+    bottom_edge = n_rail - RING / 2
+    for net in ("inp", "inn"):
+        _, x, y = next(contact for contact in sa_contacts if contact[0] == net)
+        y += n_shift
+        centred(top, "via", x, y, VIA)
+        centred(top, "met1", x, y, STUB, VIA + 2 * VIA_END)
+        rect(top, "met2", x - 0.13, y - VIA / 2 - VIA_END, x + 0.13, top_edge)
+        label(top, "text2", net, x, top_edge - 0.13)
+    for net, x in exits.items():
+        rect(top, "met2", x - 0.13, bottom_edge, x + 0.13, logic.y(net))
+        label(top, "text2", net, x, bottom_edge + 0.13)
 
     # ports
-    label(top, "vss", 0, n_rail)
-    label(top, "vdd", 0, p_rail + shift)
-    for name in PORTS[2:]:
-        row, x = next((row, x) for row in "np" for net, x, _ in risers[row] if net == name)
-        label(top, name, x, edges[row])
+    label(top, "text1", "vss", 0, top_rail)
+    label(top, "text1", "vss", 0, n_rail)
+    label(top, "text1", "vdd", 0, vdd_rail)
+    label(top, "text2", "clk", -edge + 0.13, logic.y("clk"))
+    label(top, "text2", "clk", edge - 0.13, logic.y("clk"))
+    return top

@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# symmetry.py    differential charge per event on mirror-net pairs
+# ------------------------------------------------------------------------------
+"""Usage: python3 bench/symmetry.py [--swings TABLE] [NETLIST]
+
+Reads the extracted cells in NETLIST (default $SIGNOFF_NETLIST) and prints,
+for each mirror pair, the differential charge of each event referred to the
+input, with the largest as worst_mv."""
+
+import argparse
+import os
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SWINGS = ROOT / "bench" / "symmetry_swings.txt"
+
+# ------------------------------------------------------------------------------
+# Pairs and events
+# ------------------------------------------------------------------------------
+
+# Mirror nets of each drawn cell, with the gain that refers a node to the
+# input: the preamp gain at its outputs and at the latch, A/A' at the aux
+# gates. Every cell listed here must be in the netlist.
+#
+#   net a    net b    gain
+PAIRS = {
+    "latch": [
+        ("xp",   "xn",    8.5),
+        ("dp",   "dn",    8.5),
+        ("inp",  "inn",   8.5),
+    ],
+    "preamp": [
+        ("outp", "outn",  8.5),
+        ("inp",  "inn",   1.0),
+        ("auxp", "auxn",  8.0),
+    ],
+}
+
+# Events of a comparison in operation, and the trim step of a calibration,
+# whose nets (trim bits, cal and what follows them) are static in operation
+# and are reported apart.
+OPERATION = ("clock_rise", "clock_fall", "decision_up", "decision_down")
+TRIM = "trim_step"
+EVENTS = OPERATION + (TRIM,)
+SUPPLIES = {"vdd", "vss"}
+
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class BadInput(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def spice_number(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise BadInput(f"{where}: '{text}' is not a number")
+    suffix = match[2].lower() if match[2] else None
+    return float(match[1]) * SCALE[suffix]
+
+
+class Cell:
+    """Nets, couplings and resistor segments of one subcircuit."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.nets = set(ports)
+        self.caps = defaultdict(float)
+        self.resistors = []
+
+    def couple(self, a, b, farads):
+        if a != b:
+            self.caps[(a, b)] += farads
+            self.caps[(b, a)] += farads
+
+    def coupling(self, a, b):
+        return self.caps.get((a, b), 0.0)
+
+    def total(self, net):
+        return sum(value for (a, _), value in self.caps.items() if a == net)
+
+    def neighbours(self, net):
+        return {b for (a, b) in self.caps if a == net}
+
+
+def logical_lines(path):
+    """Lines with continuations joined, as (line number, text)."""
+    lines = []
+    for number, raw in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        text = raw.split("$")[0].strip()
+        if text.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:])
+        elif text and not text.startswith("*"):
+            lines.append((number, text))
+    return lines
+
+
+def read_netlist(path):
+    if not Path(path).is_file():
+        raise BadInput(f"no netlist {path}")
+    cells, cell = {}, None
+    for number, text in logical_lines(path):
+        where = f"{path}:{number}"
+        fields = text.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            if cell or len(fields) < 2:
+                raise BadInput(f"{where}: unexpected .subckt")
+            cell = Cell(fields[1].lower(), [field for field in fields[2:] if "=" not in field])
+        elif head == ".ends":
+            if not cell:
+                raise BadInput(f"{where}: .ends outside a subcircuit")
+            cells[cell.name] = cell
+            cell = None
+        elif head.startswith(".") or cell is None:
+            continue
+        elif head[0] == "c":
+            if len(fields) < 4:
+                raise BadInput(f"{where}: capacitor without two nodes and a value")
+            cell.nets.update(fields[1:3])
+            cell.couple(fields[1], fields[2], spice_number(fields[3], where))
+        elif head[0] == "x":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            if len(nodes) < 2:
+                raise BadInput(f"{where}: instance without nodes")
+            model, nodes = nodes[-1].lower(), nodes[:-1]
+            cell.nets.update(nodes)
+            if "res_" in model:
+                length = next((spice_number(field.split("=")[1], where) for field in fields
+                               if field.lower().startswith("l=")), None)
+                if length is None or length <= 0:
+                    raise BadInput(f"{where}: resistor without a length")
+                cell.resistors.append((nodes[0], nodes[1], length))
+        elif head[0] in "rmvilbde":
+            cell.nets.update(fields[1:3])
+        else:
+            raise BadInput(f"{where}: cannot read '{fields[0]}'")
+    if cell:
+        raise BadInput(f"{path}: .subckt {cell.name} has no .ends")
+    return cells
+
+
+# ------------------------------------------------------------------------------
+# Swing table
+# ------------------------------------------------------------------------------
+
+def read_swings(path):
+    """{cell: {net: {event: volts}}} and {cell: {net: farads}} of the table."""
+    if not Path(path).is_file():
+        raise BadInput(f"no swing table {path}")
+    swings, nodes = defaultdict(dict), defaultdict(dict)
+    header = None
+    for number, text in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = text.split()
+        if not fields or text.startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if header is None:
+            header = fields
+            if header[:2] != ["cell", "net"] or header[2:] != list(EVENTS) + ["node_ff"]:
+                raise BadInput(f"{where}: the header must read cell net {' '.join(EVENTS)} node_ff")
+            continue
+        if len(fields) != len(header):
+            raise BadInput(f"{where}: {len(fields)} fields, not {len(header)}")
+        cell, net = fields[0], fields[1]
+        swings[cell][net] = {event: spice_number(value, where) for event, value in zip(EVENTS, fields[2:])}
+        if fields[-1] != "-":
+            nodes[cell][net] = spice_number(fields[-1], where) * 1e-15
+    if header is None:
+        raise BadInput(f"{path} holds no table")
+    return swings, nodes
+
+
+def resistor_swing(cell, net, known):
+    """Swing of a node inside a series resistor chain that the schematic
+    draws as fewer segments, by length between the named ends."""
+    links = defaultdict(list)
+    for a, b, length in cell.resistors:
+        links[a].append((b, length))
+        links[b].append((a, length))
+    if len(links[net]) != 2:
+        return None
+    ends = []
+    for first, length in links[net]:
+        previous, node, distance = net, first, length
+        while node not in known:
+            onward = [(other, size) for other, size in links[node] if other != previous]
+            if len(links[node]) != 2 or len(onward) != 1:
+                return None
+            previous, (node, size) = node, onward[0]
+            distance += size
+        ends.append((known[node], distance))
+    (near, d_near), (far, d_far) = ends
+    return {event: near[event] + (far[event] - near[event]) * d_near / (d_near + d_far) for event in EVENTS}
+
+
+def cell_swings(cell, table, nets):
+    """Swing of each of nets, or an error naming a net without one."""
+    known = dict(table)
+    found = {}
+    for net in sorted(nets):
+        if net in known:
+            found[net] = known[net]
+            continue
+        chain = resistor_swing(cell, net, known)
+        if chain is None:
+            raise BadInput(f"{cell.name}: no swing for net {net}")
+        found[net] = chain
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def pair_charges(cell, a, b, swings):
+    """Differential charge on (a, b) at each event, in coulombs: the sum over
+    every other net x of [C(a, x) - C(b, x)] * dVx."""
+    charges = {}
+    for event in EVENTS:
+        total = 0.0
+        for net in cell.neighbours(a) | cell.neighbours(b):
+            if net in (a, b):
+                continue
+            total += (cell.coupling(a, net) - cell.coupling(b, net)) * swings[net][event]
+        charges[event] = total
+    return charges
+
+
+def node_capacitance(cell, net, schematic):
+    """A node's capacitance is its total extracted capacitance in the cell
+    plus what the schematic puts on it (devices and the top's wire loads),
+    as the swing table gives it."""
+    if net not in schematic:
+        raise BadInput(f"the swing table gives no node capacitance for {cell.name} {net}")
+    return cell.total(net) + schematic[net]
+
+
+def check_pair(cell, a, b):
+    for net in (a, b):
+        if net not in cell.nets:
+            raise BadInput(f"{cell.name}: no net {net}")
+        if not cell.neighbours(net) - SUPPLIES - {a, b}:
+            raise BadInput(f"{cell.name}: {net} couples to no signal net, so the netlist is not an extraction")
+
+
+def evaluate(cells, swings, nodes):
+    """Input-referred millivolts of every pair and event, as
+    {(cell, a, b): {event: mv}}."""
+    results = {}
+    for name, pairs in PAIRS.items():
+        if name not in cells:
+            raise BadInput(f"the netlist holds no cell {name}")
+        cell = cells[name]
+        for a, b, _ in pairs:
+            check_pair(cell, a, b)
+        aggressors = set().union(*(cell.neighbours(a) | cell.neighbours(b) for a, b, _ in pairs))
+        found = cell_swings(cell, swings.get(name, {}), aggressors)
+        for a, b, gain in pairs:
+            load = (node_capacitance(cell, a, nodes[name]) + node_capacitance(cell, b, nodes[name])) / 2
+            charges = pair_charges(cell, a, b, found)
+            results[(name, a, b)] = {event: charge / load / gain * 1e3 for event, charge in charges.items()}
+    return results
+
+
+def report(results):
+    """Figure lines, and the worst pair and event of operation."""
+    lines = []
+    worst, trim_worst, where = 0.0, 0.0, None
+    for (cell, a, b), figures in results.items():
+        stem = f"{cell}_{a}_{b}"
+        for event in OPERATION:
+            lines.append(f"{stem}_{event}_mv = {figures[event]:.6g}")
+            if where is None or abs(figures[event]) > worst:
+                worst, where = abs(figures[event]), f"{cell} {a}/{b} {event}"
+        lines.append(f"{stem}_mv = {max(abs(figures[event]) for event in OPERATION):.6g}")
+        lines.append(f"{stem}_trim_mv = {figures[TRIM]:.6g}")
+        trim_worst = max(trim_worst, abs(figures[TRIM]))
+    lines.append(f"trim_worst_mv = {trim_worst:.6g}")
+    lines.append(f"worst_mv = {worst:.6g}")
+    return lines, where
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--swings", default=str(SWINGS))
+    args = parser.parse_args(argv)
+    if not args.netlist:
+        raise BadInput("no netlist given and SIGNOFF_NETLIST is not set")
+
+    cells = read_netlist(args.netlist)
+    swings, nodes = read_swings(args.swings)
+    lines, where = report(evaluate(cells, swings, nodes))
+    print("\n".join(lines))
+    print(f"worst pair and event: {where}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (OSError, BadInput) as error:
+        print(f"symmetry.py: {error}", file=sys.stderr)
+        sys.exit(1)
