@@ -190,8 +190,8 @@ xrp      vdd    auxp  vss        sky130_fd_pr__res_high_po  w=0.35 l=134.5 $ 135
 xrn      vdd    auxn  vss        sky130_fd_pr__res_high_po  w=0.35 l=134.5 $ 135 kohm
 xrcmp    auxp   vss   vss        sky130_fd_pr__res_high_po  w=0.35 l=468.3 $ 468 kohm
 xrcmn    auxn   vss   vss        sky130_fd_pr__res_high_po  w=0.35 l=468.3 $ 468 kohm
-xcp      auxp   vdd              sky130_fd_pr__cap_mim_m3_1 w=8.6  l=10.5  $ 250 fF on the node in all
-xcn      auxn   vdd              sky130_fd_pr__cap_mim_m3_1 w=8.6  l=10.5  $ 250 fF on the node in all
+xcp      auxp   vdd              sky130_fd_pr__cap_mim_m3_1 w=8.6  l=10.5  $ 250 fF on the node in all, narrowed from a square to fit the slice
+xcn      auxn   vdd              sky130_fd_pr__cap_mim_m3_1 w=8.6  l=10.5  $ 250 fF on the node in all, narrowed from a square to fit the slice
 
 * ------------------------------------------------------------------------------
 * Dummy columns
