@@ -9,6 +9,7 @@ for each mirror pair, the differential charge of each event referred to the
 input, with the largest as worst_mv."""
 
 import argparse
+import functools
 import os
 import re
 import sys
@@ -17,6 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SWINGS = ROOT / "bench" / "symmetry_swings.txt"
+SCHEMATICS = ROOT / "spice"
 
 # ------------------------------------------------------------------------------
 # Pairs and events
@@ -38,6 +40,9 @@ PAIRS = {
         ("inp",  "inn",   1.0),
         ("auxp", "auxn",  8.0),
     ],
+    "trimdac": [
+        ("auxp", "auxn",  8.0),
+    ],
 }
 
 # Events of a comparison in operation, and the trim step of a calibration,
@@ -47,6 +52,10 @@ OPERATION = ("clock_rise", "clock_fall", "decision_up", "decision_down")
 TRIM = "trim_step"
 EVENTS = OPERATION + (TRIM,)
 SUPPLIES = {"vdd", "vss"}
+
+# Units of different bits sit a fraction of a millivolt apart, so schematic
+# twins of an unnamed node are taken as one within this spread.
+TWIN_SPREAD = 2e-3
 
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
@@ -77,6 +86,7 @@ class Cell:
         self.nets = set(ports)
         self.caps = defaultdict(float)
         self.resistors = []
+        self.transistors = []
 
     def couple(self, a, b, farads):
         if a != b:
@@ -141,6 +151,10 @@ def read_netlist(path):
                 if length is None or length <= 0:
                     raise BadInput(f"{where}: resistor without a length")
                 cell.resistors.append((nodes[0], nodes[1], length))
+            elif "fet" in model:
+                if len(nodes) < 3:
+                    raise BadInput(f"{where}: transistor without drain, gate and source")
+                cell.transistors.append((model, *nodes[:3]))
         elif head[0] in "rmvilbde":
             cell.nets.update(fields[1:3])
         else:
@@ -148,6 +162,97 @@ def read_netlist(path):
     if cell:
         raise BadInput(f"{path}: .subckt {cell.name} has no .ends")
     return cells
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def read_subcircuits(path):
+    """{name: (ports, [fields of each element])} of every .subckt in a file."""
+    subcircuits, name = {}, None
+    for _, text in logical_lines(path):
+        fields = text.split()
+        head = fields[0].lower()
+        if head == ".subckt":
+            name = fields[1].lower()
+            subcircuits[name] = ([field for field in fields[2:] if "=" not in field], [])
+        elif head == ".ends":
+            name = None
+        elif name and not head.startswith("."):
+            subcircuits[name][1].append(fields)
+    return subcircuits
+
+
+def flatten(path, name):
+    """Nets and transistors of a schematic subcircuit with the subcircuits of
+    its file expanded. Each net maps the flat name that the extraction gives
+    it (x1/n as x1_n) to its instance path, and each transistor is (model,
+    drain, gate, source) in flat names."""
+    subcircuits = read_subcircuits(path)
+    if name not in subcircuits:
+        raise BadInput(f"{path} defines no {name}")
+    nets, transistors = {}, []
+
+    def expand(cell, mapping, prefix):
+        def flat(net):
+            if net not in mapping:
+                mapping[net] = "_".join(prefix + [net])
+                nets[mapping[net]] = tuple(prefix + [net])
+            return mapping[net]
+
+        ports, elements = subcircuits[cell]
+        for port in ports:
+            flat(port)
+        for fields in elements:
+            if fields[0][0].lower() != "x":
+                for net in fields[1:3]:
+                    flat(net)
+                continue
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model, wires = nodes[-1].lower(), [flat(net) for net in nodes[:-1]]
+            if model in subcircuits:
+                inner = subcircuits[model][0]
+                if len(inner) != len(wires):
+                    raise BadInput(f"{path}: {fields[0]} has {len(wires)} nodes, {model} {len(inner)} ports")
+                expand(model, dict(zip(inner, wires)), prefix + [fields[0].lower()])
+            elif "fet" in model:
+                transistors.append((model, *wires[:3]))
+
+    expand(name, {}, [])
+    return nets, transistors
+
+
+def signatures(transistors, named):
+    """{net: the set of transistor terminals on it}, each terminal given by
+    its model, its role and the nets at its other terminals, where a net not
+    in named is '?'. Drain and source are one role because an extraction
+    swaps them, and repeats count once because it may split a device."""
+    def seen(net, at):
+        return "*" if net == at else net if net in named else "?"
+
+    marks = defaultdict(set)
+    for model, drain, gate, source in transistors:
+        marks[gate].add(("gate", model, frozenset((seen(drain, gate), seen(source, gate)))))
+        for this, other in ((drain, source), (source, drain)):
+            marks[this].add(("channel", model, seen(gate, this), seen(other, this)))
+    return {net: frozenset(found) for net, found in marks.items()}
+
+
+@functools.lru_cache(maxsize=None)
+def schematic_twins(name):
+    """{signature: [flat schematic nets]} of the inner nets of a cell's own
+    schematic, with the set of its top nets. Both are empty where there is
+    no schematic."""
+    path = SCHEMATICS / f"{name}.spice"
+    twins, named = defaultdict(list), set()
+    if path.is_file():
+        nets, transistors = flatten(path, name)
+        named = {net for net, route in nets.items() if len(route) == 1}
+        for net, mark in signatures(transistors, named).items():
+            if net not in named:
+                twins[mark].append(net)
+    return twins, named
 
 
 # ------------------------------------------------------------------------------
@@ -204,18 +309,40 @@ def resistor_swing(cell, net, known):
     return {event: near[event] + (far[event] - near[event]) * d_near / (d_near + d_far) for event in EVENTS}
 
 
+def twin_swing(cell, net, known):
+    """Swing of a transistor node that the layout leaves unnamed (a unit's
+    drain or tail), from the schematic nets with the same terminals. They
+    must agree within TWIN_SPREAD at every event."""
+    twins, named = schematic_twins(cell.name)
+    touching = [device for device in cell.transistors if net in device[1:]]
+    mark = signatures(touching, named).get(net)
+    rows = [known[twin] for twin in twins.get(mark, []) if twin in known]
+    if not rows:
+        return None
+    for event in EVENTS:
+        values = [row[event] for row in rows]
+        if max(values) - min(values) > TWIN_SPREAD:
+            raise BadInput(f"{cell.name}: the schematic nets that match {net} differ by "
+                           f"{(max(values) - min(values)) * 1e3:.3g} mV at {event}")
+    return {event: sum(row[event] for row in rows) / len(rows) for event in EVENTS}
+
+
 def cell_swings(cell, table, nets):
-    """Swing of each of nets, or an error naming a net without one."""
+    """Swing of each of nets, or an error naming a net without one. A net
+    takes its row in the table, else its place along a resistor chain, else
+    the swing of its schematic twins."""
     known = dict(table)
     found = {}
     for net in sorted(nets):
         if net in known:
             found[net] = known[net]
             continue
-        chain = resistor_swing(cell, net, known)
-        if chain is None:
+        swing = resistor_swing(cell, net, known)
+        if swing is None:
+            swing = twin_swing(cell, net, known)
+        if swing is None:
             raise BadInput(f"{cell.name}: no swing for net {net}")
-        found[net] = chain
+        found[net] = swing
     return found
 
 

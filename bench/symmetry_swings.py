@@ -5,8 +5,9 @@
 """Usage: python3 bench/symmetry_swings.py OUT_DIR [TABLE]
 
 Runs one schematic transient of chukar at tt in OUT_DIR and writes the swing
-of every net of each cell in symmetry.PAIRS at each event, with the node
-capacitance of the pair nets, to TABLE (default bench/symmetry_swings.txt)."""
+of every net of each cell in symmetry.PAIRS at each event, the nets inside
+its own subcircuits included, with the node capacitance of the pair nets,
+to TABLE (default bench/symmetry_swings.txt)."""
 
 import os
 import re
@@ -17,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from symmetry import EVENTS, PAIRS, SWINGS, BadInput  # noqa: E402
+from symmetry import EVENTS, PAIRS, SWINGS, BadInput, flatten, read_subcircuits  # noqa: E402
 
 VDD = 1.8
 PERIOD = 20e-9
@@ -35,6 +36,7 @@ MIRRORS = {
     "latch":  ["xp xn", "dp dn", "inp inn", "xp_b xn_b", "set_n reset_n", "q qb", "out outb", "q_stack qb_stack"],
     "preamp": ["outp outn", "inp inn", "auxp auxn", "srcp srcn", "r1a r2a", "r1b r2b", "r1c r2c", "r1d r2d",
                "r3a1 r3b1", "r3a2 r3b2"],
+    "trimdac": ["auxp auxn"],
 }
 CLOCK_EVENTS = ("clock_rise", "clock_fall")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -65,17 +67,14 @@ def subckt_lines(path, name):
 
 
 def cell_nets(name):
-    """Ports and every net of a cell's schematic."""
-    lines = subckt_lines(ROOT / "spice" / f"{name}.spice", name)
-    ports = lines[0].split()[2:]
-    nets = set(ports)
-    for text in lines[1:-1]:
-        fields = text.split()
-        if fields[0][0].lower() == "x":
-            nets.update([field for field in fields[1:] if "=" not in field][:-1])
-        else:
-            nets.update(fields[1:3])
-    return ports, nets
+    """Ports of a cell, and the instance path of every net of its schematic
+    with the subcircuits of its file expanded."""
+    path = ROOT / "spice" / f"{name}.spice"
+    subcircuits = read_subcircuits(path)
+    if name not in subcircuits:
+        raise BadInput(f"{path} defines no {name}")
+    nets, _ = flatten(path, name)
+    return subcircuits[name][0], nets
 
 
 def top_nodes():
@@ -102,7 +101,8 @@ def top_nodes():
         if len(ports) != len(wires):
             raise BadInput(f"chukar's {instance} has {len(wires)} nodes, {cell} {len(ports)} ports")
         mapping = {port: top(wire) for port, wire in zip(ports, wires)}
-        nodes[cell] = {net: mapping.get(net, f"xdut.{instance}.{net}") for net in sorted(nets)}
+        inside = {net: ".".join(["xdut", instance, *route]) for net, route in nets.items()}
+        nodes[cell] = {net: mapping.get(net, inside[net]) for net in sorted(nets)}
     missing = set(PAIRS) - set(nodes)
     if missing:
         raise BadInput(f"chukar instantiates no {', '.join(sorted(missing))}")

@@ -32,14 +32,19 @@ def figures(result):
     return found
 
 
-def with_outputs_at_preamp(path):
-    """The committed swing table with the latch's out and outb rows also
-    given to the preamp, for cases that route them beside the aux pair."""
+def with_latch_rows(path, cell, nets):
+    """The committed swing table with some of the latch's rows also given to
+    another cell, for cases that route latch nets beside its pair."""
     lines = (ROOT / "bench" / "symmetry_swings.txt").read_text().splitlines()
-    extra = [line.replace("latch ", "preamp", 1) for line in lines if line.split()[:2] in (["latch", "out"], ["latch", "outb"])]
-    assert len(extra) == 2
+    extra = [line.replace("latch", cell, 1) for line in lines if line.split()[:1] == ["latch"]
+             and line.split()[1] in nets]
+    assert len(extra) == len(nets)
     path.write_text("\n".join(lines + extra) + "\n")
     return path
+
+
+def with_outputs_at_preamp(path):
+    return with_latch_rows(path, "preamp", ["out", "outb"])
 
 
 # ------------------------------------------------------------------------------
@@ -95,11 +100,81 @@ def test_outputs_beside_aux_fail(case, sign, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Trim DAC
+# ------------------------------------------------------------------------------
+
+# auxp: bit5 0.6 fF, bit5_bar 0.2 fF, a bit5 unit drain 0.1 fF (-0.04 V by
+# its schematic twins) and a divider node 0.5 fF a quarter of the way from
+# auxp (8 mV) to vss, so 6 mV. auxn: bit5_bar 0.6 fF, bit5 0.2 fF. At the
+# trim step bit5 falls 1.2 V and bit5_bar rises 1.2 V, giving -0.481 fC
+# less 0.48 fC on 100 fF a node at gain 8, -1.20125 mV. No net moves in
+# operation.
+def test_trimdac_known_answer():
+    found = figures(run(CASES / "trimdac_known.spice", CASES / "known_swings.txt"))
+    assert found["trimdac_auxp_auxn_trim_mv"] == pytest.approx(-1.20125, rel=1e-4)
+    assert found["trim_worst_mv"] == pytest.approx(1.20125, rel=1e-4)
+    assert found["trimdac_auxp_auxn_mv"] == 0
+    assert found["worst_mv"] == 0
+
+
+# The same with 0.5 fF of clk_buf (1.8 V) beside one side: 1.125 mV.
+@pytest.mark.parametrize("case, sign", [("trimdac_clock_auxp", 1), ("trimdac_clock_auxn", -1)])
+def test_trimdac_clock_beside_one_side_fails(case, sign):
+    found = figures(run(CASES / f"{case}.spice", CASES / "known_swings.txt"))
+    assert found["trimdac_auxp_auxn_clock_rise_mv"] == pytest.approx(sign * 1.125, rel=1e-4)
+    assert found["trimdac_auxp_auxn_clock_fall_mv"] == pytest.approx(-sign * 1.125, rel=1e-4)
+    assert found["trimdac_auxp_auxn_trim_mv"] == pytest.approx(-1.20125, rel=1e-4)
+    assert found["worst_mv"] == pytest.approx(1.125, rel=1e-4)
+
+
+# Each bit beside its own side of the pair carries a large charge at the
+# code step, from 32 to 31, and none in operation.
+def test_trimdac_mirrored_passes():
+    found = figures(run(CASES / "trimdac_mirrored.spice"))
+    assert found["trimdac_auxp_auxn_mv"] < LIMIT_MV / 100
+    assert found["worst_mv"] < LIMIT_MV / 10
+    assert found["trimdac_auxp_auxn_trim_mv"] < -LIMIT_MV
+    assert found["trim_worst_mv"] == pytest.approx(-found["trimdac_auxp_auxn_trim_mv"])
+
+
+# The mirrored case with 1 fF of the latch's out (1.8 V at a decision) beside
+# one side only.
+@pytest.mark.parametrize("side, sign", [("auxp", 1), ("auxn", -1)])
+def test_trimdac_logic_beside_one_side_fails(side, sign, tmp_path):
+    netlist = tmp_path / "case.spice"
+    text = (CASES / "trimdac_mirrored.spice").read_text()
+    netlist.write_text(text.replace(".ends trimdac", f"C99  {side}  out  1.0f\n.ends trimdac"))
+    found = figures(run(netlist, with_latch_rows(tmp_path / "swings.txt", "trimdac", ["out"])))
+    assert found["worst_mv"] > LIMIT_MV
+    assert sign * found["trimdac_auxp_auxn_decision_up_mv"] > LIMIT_MV
+    assert found["trimdac_auxp_auxn_decision_down_mv"] == pytest.approx(-found["trimdac_auxp_auxn_decision_up_mv"],
+                                                                        rel=1e-3)
+
+
+def test_trimdac_unmatched_node_fails():
+    result = run(CASES / "trimdac_stray.spice")
+    assert result.returncode != 0
+    assert "no swing for net net_stray" in result.stderr
+
+
+def test_trimdac_twins_that_disagree_fail(tmp_path):
+    lines = (CASES / "known_swings.txt").read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.split()[:2] == ["trimdac", "xunit5_1_drain"])
+    lines[row] = lines[row].replace("-0.04", "-0.10")
+    table = tmp_path / "swings.txt"
+    table.write_text("\n".join(lines) + "\n")
+    result = run(CASES / "trimdac_known.spice", table)
+    assert result.returncode != 0
+    assert "differ by 60 mV at trim_step" in result.stderr
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("case, message", [
     ("missing_cell", "no cell preamp"),
+    ("missing_trimdac", "no cell trimdac"),
     ("missing_net", "no net xn"),
     ("garbled", "not a number"),
     ("short_line", "without two nodes"),
@@ -126,8 +201,11 @@ def test_no_netlist_given_fails():
 
 def test_garbled_swing_table_fails(tmp_path):
     table = tmp_path / "swings.txt"
-    table.write_text((CASES / "known_swings.txt").read_text().replace("latch   xp       0           0 ",
-                                                                       "latch   xp       0           x "))
+    lines = (CASES / "known_swings.txt").read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.split()[:2] == ["latch", "xp"])
+    fields = lines[row].split()
+    lines[row] = " ".join(fields[:3] + ["x"] + fields[4:])
+    table.write_text("\n".join(lines) + "\n")
     result = run(CASES / "known.spice", table)
     assert result.returncode != 0
     assert "not a number" in result.stderr

@@ -33,3 +33,10 @@ C11 auxn   tail   0.1f
 C12 auxp   vss    4.9f
 C13 auxn   vss    9.9f
 .ends preamp
+
+.subckt trimdac vdd vss ibdac vbn_dac steer trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn
+C1  auxp vbn_dac  1.80f
+C2  auxn vbn_dac  1.80f
+C3  auxp vss      40.0f
+C4  auxn vss      40.0f
+.ends trimdac

@@ -43,3 +43,10 @@ C10 auxn vss      0.44f
 C11 auxp outb     0.50f
 C12 auxn out      0.50f
 .ends preamp
+
+.subckt trimdac vdd vss ibdac vbn_dac steer trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn
+C1  auxp vbn_dac  1.80f
+C2  auxn vbn_dac  1.80f
+C3  auxp vss      40.0f
+C4  auxn vss      40.0f
+.ends trimdac

@@ -18,3 +18,8 @@ C4  inn  vss  4f
 C5  auxp vss  6f
 C6  auxn vss  6f
 .ends preamp
+
+.subckt trimdac vdd vss ibdac vbn_dac steer trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn
+C1  auxp vss  40f
+C2  auxn vss  40f
+.ends trimdac

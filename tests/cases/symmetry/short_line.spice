@@ -41,3 +41,10 @@ C8  outn vdd      2.00f
 C9  auxp vss      0.44f
 C10 auxn vss      0.44f
 .ends preamp
+
+.subckt trimdac vdd vss ibdac vbn_dac steer trim0 trim1 trim2 trim3 trim4 trim5 cal auxp auxn
+C1  auxp vbn_dac  1.80f
+C2  auxn vbn_dac  1.80f
+C3  auxp vss      40.0f
+C4  auxn vss      40.0f
+.ends trimdac

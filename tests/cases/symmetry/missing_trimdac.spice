@@ -1,0 +1,43 @@
+* ------------------------------------------------------------------------------
+* missing_trimdac.spice    the balanced latch and preamp, no trim DAC
+* ------------------------------------------------------------------------------
+.subckt latch vdd vss inp inn clk out outb
+C1  xp   clk_buf  1.30f
+C2  xn   clk_buf  1.30f
+C3  xp   tail     0.20f
+C4  xn   tail     0.20f
+C5  xp   vss      1.41f
+C6  xn   vss      1.41f
+C7  xp   vdd      1.08f
+C8  xn   vdd      1.08f
+C9  xp   xn       1.44f
+C10 xp   dp       0.85f
+C11 xn   dn       0.85f
+C12 xp   dn       0.51f
+C13 xn   dp       0.51f
+C14 xp   xp_b     0.34f
+C15 xn   xn_b     0.34f
+C16 dp   tail     1.05f
+C17 dn   tail     1.05f
+C18 dp   clk_buf  0.16f
+C19 dn   clk_buf  0.16f
+C20 inp  dp       0.23f
+C21 inn  dn       0.23f
+C22 inp  tail     0.25f
+C23 inn  tail     0.25f
+C24 inp  vss      0.50f
+C25 inn  vss      0.50f
+.ends latch
+
+.subckt preamp vdd vss inp inn auxp auxn outp outn vbn vbc
+C1  outp tail     0.30f
+C2  outn tail     0.30f
+C3  inp  tail     0.20f
+C4  inn  tail     0.20f
+C5  auxp srcp     0.12f
+C6  auxn srcn     0.12f
+C7  outp vdd      2.00f
+C8  outn vdd      2.00f
+C9  auxp vss      0.44f
+C10 auxn vss      0.44f
+.ends preamp
