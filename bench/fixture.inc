@@ -4,8 +4,9 @@
 
 * Supply through 2 ohm, with a gated square ripple (50 mVpp, 25 MHz, 1 ns
 * edges). A ripple_delay of 9.55n puts its edges on the rising clock edges.
-* The default, 5 ns later, is the worst phase of the recorded sweep.
-.param ripple_delay = 14.55n
+* The default, 20 ns later, is the worst phase of the recorded sweep on the
+* drawn comparator.
+.param ripple_delay = 29.55n
 vsupply    vdd_source   0            {vdd}
 bripple    vdd_ripple   vdd_source   v = 0.025 * v(ripple_on) * v(ripple_square)
 rsupply    vdd_ripple   vdd          2

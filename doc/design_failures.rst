@@ -220,3 +220,83 @@ figure. The command failed loudly, as it must. Code 32 is now swept +-4 mV
 about the line between the end codes, as the trim bench does, and the
 clocked latch term follows it. Seeds 1 to 7 at tt then gave the residuals of
 the earlier plain deck (0.616 mV on seed 4) and a code error of 0.
+
+21 Systematic latch offset that followed the supply
+===================================================
+
+The first latch drawing coupled clk_buf 1.50 fF into xn and 1.09 fF into xp,
+and the StrongARM tail 0.40 fF into xp and 0.01 fF into xn, because the met2
+tracks beside xp and xn were empty on one side and held tail and clk_buf on
+the other. Every decision started with xn ahead, a few millivolts of offset
+that calibration removed at nominal supply and that came back as the supply
+moved. In the recorded calibrate run of that drawing (60 dies, ``doc/supply.rst``)
+the held-code threshold moved by up to 11.8 mV/V and the ripple shift reached
+0.536 mV at ff_hot seed 7. The latch is now drawn as a mirror image about its
+axis, with vss shield tracks beside both regeneration nodes, clk_buf on the
+far side of the outer shield and every xp and xn riser spanning both tracks.
+xp and xn now differ by under 0.01 fF to every net in the extraction.
+
+22 Latch refold and its channels
+================================
+
+Refolding the latch to the 20 um pitch put the StrongARM and the SR logic in
+two bands, each with its own met2 channel. The channel planner refused the
+first logic track order, because qb had to lie beyond reset_n for the PMOS
+risers to clear the NMOS ones, and set_n and reset_n now lie below qb. The
+refolded latch decides in 1.82 ns at ss_cold (delay bench through a scratch
+configuration with the preamp and latch drawn), against 1.52 ns for the first
+drawing, inside the 4 ns row.
+
+23 Symmetry bench on its first runs
+===================================
+
+The swing generator looked for a tenth clock edge after the end of its
+transient, and now stops at the ninth. The bench first asked for swings of
+port nets that couple to no pair (clk), and now needs a swing only for nets
+that couple to a pair. At code 32 the schematic is slightly off balance, so
+dp and dn moved by -70.5 and -86.1 mV at the clock edges and a balanced
+layout read as unbalanced. The clock events now give mirror nets the mean of
+their two swings, because those events must hold only what an edge does to
+both sides alike.
+
+24 Wire loads in drawn schematics
+=================================
+
+LVS refused the input switches, the bias and the trim DAC with "the schematic
+holds ideal elements", because their schematics still carried the plain
+capacitors that stood for wiring. They were removed once each layout matched,
+as for the preamp and the latch, so no configuration simulates a drawn block
+from a schematic without its wiring.
+
+25 Trim DAC dummies in LVS
+==========================
+
+The trim DAC's layout held 145 devices against 143 in the schematic. signoff
+drops a dummy only when its drain, gate and source are one net, and the dummy
+columns at the row ends share the vbn_dac and ibdac gate sheets of the units.
+Tied-off dummy subcircuits (drain, source and body on vss) were added to the
+trim DAC and reference schematics, which now match. The dummy gates add about
+5.5 pF to vbn_dac and 1.1 pF to ibdac, which lengthens the settling of the
+DAC bias after power-up.
+
+26 Trim DAC and reference rule slips
+====================================
+
+The n-tap implant of the buffer n-well came 0.33 um from the NMOS implant on
+a diagonal (nsdm.1, 0.38 um), and the taps moved out by 0.1 um. The steer
+met1 rail ended on the middle of a tap's mcon (m1.4), and it was extended.
+In the reference, the via2 stacks that tie the 1.9 pF capacitor's bottom
+plate to vss sat beside the capm edge (Magic's capm.8), and they moved below
+the capacitor. The met3 tab joining them left a narrow notch (m3.1 in both
+decks), and it is now drawn flush with the plate.
+
+27 Trim DAC height
+==================
+
+The trim DAC came out 320 um tall against the 270 um of the budget. Seven
+rows of eleven unit slots with row-end dummies take 7 x 33 um, and the
+135 kohm upper divider legs need two 67.25 um segments each to fit the
+20 um width, so the divider block is about 76 um tall. The slice is then
+about 430 um tall over its reference tile. The filter capacitors were redrawn
+as 8.6 x 10.5 um (90.3 um2, against 90.25 um2 for the square), and the
+reference's 1.9 pF capacitor as 18 x 53 um.
