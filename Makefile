@@ -119,9 +119,12 @@ LEAF_CORES ?= 2
 signoff: all
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
+# The flow bench runs its own make, which must not inherit -j, -k and the
+# job server of this one.
 signoff-%:
 	@start=$$(date +%s); status=0; \
-	signoff run signoff/$*.toml $(if $(filter chukar,$*),,-j $(LEAF_CORES)) || status=$$?; \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
+	    signoff run signoff/$*.toml $(if $(filter chukar,$*),,-j $(LEAF_CORES)) || status=$$?; \
 	echo "signoff/$*.toml: wall time $$(( $$(date +%s) - start )) s, exit $$status"; exit $$status
 
 pending:

@@ -123,3 +123,105 @@ about six times more than the schematic. The cause was not traced. Its
 wiring is not exactly symmetric (for example 0.22 fF from inp to vdd against
 0.11 fF from inn in the preamp, and the latch's clock buffer couples
 unequally to its two sides). The phase is taken from the extracted run.
+
+3 Drawn comparator
+==================
+
+The sweep was run again once all six blocks were drawn, on commit 3c0bfd4
+(the circuits and layouts of commit ec571b0) with every block simulated from
+its extracted layout. The latch is now drawn as a mirror image about its
+axis (design failure note 21). The trim scan of the same run read the seed
+with the largest untrimmed offset again, because the new netlist order makes
+new silicon. All 48 calibrate runs printed their figures, each in 53 to 75 s.
+
+The table below gives the ripple shift in uV at each phase (ns). The
+bisection step is 8 uV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 5 5 5 5 5 5 5 5
+
+   * - Corner (seed, untrimmed)
+     - 0
+     - 2.5
+     - 5
+     - 7.5
+     - 10
+     - 12.5
+     - 15
+     - 17.5
+   * - tt (14, -5.75 mV)
+     - 48
+     - 48
+     - 48
+     - 48
+     - 48
+     - 48
+     - 48
+     - 16
+   * - ss_cold (9, +5.68 mV)
+     - 80
+     - 48
+     - 48
+     - 80
+     - 80
+     - 80
+     - 80
+     - 24
+   * - ff_hot (14, -6.14 mV)
+     - 24
+     - 48
+     - 48
+     - 48
+     - 48
+     - 48
+     - 48
+     - 16
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 5 5 5 5 5 5 5 5
+
+   * - Corner (seed, untrimmed)
+     - 20
+     - 22.5
+     - 25
+     - 27.5
+     - 30
+     - 32.5
+     - 35
+     - 37.5
+   * - tt (14, -5.75 mV)
+     - 40
+     - 40
+     - 40
+     - 56
+     - 72
+     - 72
+     - 56
+     - 24
+   * - ss_cold (9, +5.68 mV)
+     - 88
+     - 40
+     - 40
+     - 72
+     - 88
+     - 88
+     - 72
+     - 16
+   * - ff_hot (14, -6.14 mV)
+     - 24
+     - 56
+     - 56
+     - 48
+     - 56
+     - 56
+     - 56
+     - 16
+
+The worst shift is 88 uV at ss_cold seed 9, reached at 20, 30 and 32.5 ns,
+against 536 uV on the first latch drawing and inside the 0.1 mV aim. The
+calibrate bench now places its ripple at the first of those phases
+(``ripple_delay`` = 29.55 ns). The residual offset stayed between
+0.04 and 0.25 mV at every phase. Odd and even decisions now
+respond alike to a few bisection steps at every corner.
