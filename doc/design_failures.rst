@@ -300,3 +300,24 @@ rows of eleven unit slots with row-end dummies take 7 x 33 um, and the
 about 430 um tall over its reference tile. The filter capacitors were redrawn
 as 8.6 x 10.5 um (90.3 um2, against 90.25 um2 for the square), and the
 reference's 1.9 pF capacitor as 18 x 53 um.
+
+28 DC sweeps of the drawn comparator
+====================================
+
+With every block extracted, one trim run at tt took 140 s against 36 s with
+the trim DAC and its reference as schematics, and 126 s of it went to the DC
+sweeps. The extracted netlist needed 91,869 Newton iterations against 28,322,
+most of them in the gmin stepping that starts each of the 66 DC analyses.
+KLU and ``noopiter`` (gmin stepping without a plain Newton try first) cut
+the DC part to 72 s with the same figures to the last printed digit, so the
+trim, calibrate sweep and drift decks now set both.
+
+29 Flow under the parallel sign-off
+===================================
+
+The first CI run with the configurations side by side failed flow_slack and
+flow_routing with no figure. The flow bench runs OpenROAD-flow-scripts' own
+make, which inherited ``-j``, ``-k`` and the job server of the make that ran
+the configurations, and stopped on "No rule to make target
+2_1_floorplan.sdc". The configurations now run with MAKEFLAGS, MFLAGS,
+MAKELEVEL and MAKEOVERRIDES removed from their environment.

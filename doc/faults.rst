@@ -10,10 +10,11 @@ Planted faults
 ========
 
 Each fault is a patch under ``tests/faults`` that signoff applies to a copy
-of the project, never to the product. A circuit fault sits in a block that
-stays schematic, because a drawn block is simulated from its layout and a
-schematic patch there would change LVS alone. The table lists each fault,
-the item that must fail, and the configuration that holds its entry.
+of the project, never to the product. Every block is drawn and simulated
+from its layout, so a circuit fault patches the schematic and the layout
+script alike (both views wrong, LVS clean), and its entry draws the layout
+again before the row runs. The table lists each fault, the item that must
+fail, and the configuration that holds its entry.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +25,14 @@ the item that must fail, and the configuration that holds its entry.
      - Fails
      - Configuration
    * - ``dac_reference``
-     - The trim DAC reference holds 64 unit sinks instead of 32, so every
-       steered unit carries half its current.
+     - The trim DAC reference (dacref) lists and draws 64 unit sinks instead
+       of 32, so every steered unit carries half its current.
      - ``spec:trim_range``
      - ``signoff/chukar.toml``
    * - ``switch_control``
-     - The input-switch control chain is one inverter short, so the inputs
-       sit on vcal in operation and are released during calibration.
+     - The input-switch control chain is one inverter short in the schematic
+       and the drawing, so the inputs sit on vcal in operation and are
+       released during calibration.
      - ``spec:function_corners``
      - ``signoff/chukar.toml``
    * - ``crossed_centroid``
@@ -42,6 +44,11 @@ the item that must fail, and the configuration that holds its entry.
      - The calibration logic keeps each trim bit on the last of its three
        decisions alone.
      - ``spec:logic_bench``
+     - ``signoff/chukar.toml``
+   * - ``clock_beside_node``
+     - The latch's clk_buf track is moved beside xn alone in the layout
+       script.
+     - ``spec:symmetry``
      - ``signoff/chukar.toml``
 
 2 Recorded runs
@@ -105,7 +112,7 @@ The last-vote patch, applied to a copy of the same tree, gave
 3 CI run
 ========
 
-In the CI run of commit a65502c, with the preamp and latch extracted, every
+In the CI run of commit 629cd6f, with every block drawn and extracted, every
 fault was caught. The table gives the item that failed and its figures.
 
 .. list-table::
@@ -117,11 +124,22 @@ fault was caught. The table gives the item that failed and its figures.
      - Figures
    * - ``dac_reference``
      - ``spec:trim_range``
-     - reach 14.3 to 15.4 mV at the three corners
+     - reach 16.4 to 19.6 mV at the three corners, against 32.9 to 39.1 mV
+       without it
    * - ``switch_control``
      - ``spec:function_corners``
      - 10 wrong decisions of 20 at each of the three corners
    * - ``crossed_centroid``
      - ``lvs:preamp``
-     - 6 lvt devices in the layout against 4 in the schematic, with inp and
-       inn each on one extra gate
+     - the preamp's LVS fails, the other five cells match
+   * - ``last_vote``
+     - ``spec:logic_bench``
+     - 32 failed checks
+   * - ``clock_beside_node``
+     - ``spec:symmetry``
+     - 13.4 mV (latch xp/xn at the clock's rising edge), against 0.047 mV
+       without it
+
+Both circuit faults were also drawn and checked by LVS on a copy of the tree
+before they were added: the patched dacref matched with 160 devices and the
+patched inswitch with 10 devices.

@@ -26,7 +26,11 @@ the logic applies:
 While cal is high the differential input is zero, because the input switches
 hold both inputs on the calibration level, and the half unit lowers the
 threshold by cal_shift codes. The SR latch holds each decision until the next
-one. The noise is a seeded Gaussian drawn once a decision. The model carries
+one. The noise is a seeded Gaussian drawn once a decision. Its seed is the
+module parameter ``SEED`` of ``chukar_model`` (and of ``chukar_die``), so
+that two columns of an integrator's testbench draw different noise. A test
+checks that two instances with different seeds never draw the same value in
+20 draws and that two with the same seed draw the same sequence. The model carries
 no memory of earlier decisions (section 6).
 
 2 Parameters

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from shapes import (
+    mtrack, via1, via2,
     HEAD, RING, SINK_TOP, TOP_STRIP, centred, guard_ring, heads, hwire, label, rect,
     res_link, res_row, sink_row, stack, vwire,
 )
@@ -40,18 +41,6 @@ BUS = {"vbn_dac": -7.8, "ibdac": 7.8, "steer": 8.6}
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-
-def via1(cell, x, y):
-    centred(cell, "via", x, y, 0.15)
-
-
-def via2(cell, x, y):
-    centred(cell, "via2", x, y, 0.2)
-
-
-def mtrack(cell, y, x1, x2):
-    hwire(cell, "met2", y, min(x1, x2) - 0.2, max(x1, x2) + 0.2, 0.28)
 
 
 def rows():

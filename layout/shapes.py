@@ -28,6 +28,7 @@ ENDCAP     = 0.13
 BAR        = 0.33      # gate bar, also the poly pad of a gate contact
 BAR_GAP    = 0.36      # diffusion to gate bar
 IMPLANT    = 0.125
+WELL       = 0.18      # n-well beyond the n+ tap
 LVTN       = 0.18
 RING       = 0.41
 RING_GAP   = 0.60      # device to guard ring
@@ -159,13 +160,18 @@ def strip_metal(cell, x, y1, y2):
     vwire(cell, "met1", x, y1, y2)
 
 
-def guard_ring(cell, x1, y1, x2, y2):
-    """p+ tap ring around the box (x1, y1, x2, y2), met1 on its two sides."""
-    for inner, outer, layer in ((0, RING, "tap"), (-IMPLANT, RING + IMPLANT, "psdm")):
+def guard_ring(cell, x1, y1, x2, y2, well=False):
+    """p+ tap ring around the box (x1, y1, x2, y2), met1 on its two sides.
+    With well, an n+ tap ring in an n-well that reaches past it."""
+    implant = "nsdm" if well else "psdm"
+    for inner, outer, layer in ((0, RING, "tap"), (-IMPLANT, RING + IMPLANT, implant)):
         rect(cell, layer, x1 - outer, y1 - outer, x2 + outer, y1 - inner)
         rect(cell, layer, x1 - outer, y2 + inner, x2 + outer, y2 + outer)
         rect(cell, layer, x1 - outer, y1 - outer, x1 - inner, y2 + outer)
         rect(cell, layer, x2 + inner, y1 - outer, x2 + outer, y2 + outer)
+    if well:
+        reach = RING + WELL
+        rect(cell, "nwell", x1 - reach, y1 - reach, x2 + reach, y2 + reach)
 
     mid = RING / 2
     for y in (y1 - mid, y2 + mid):
@@ -191,19 +197,7 @@ def bank(cell, count, y, length):
     """Row of segments with a dummy at each end; returns x of each position.
 
     Positions run from -1 (left dummy) to count (right dummy)."""
-    xs = {i: (i - (count - 1) / 2) * RES_PITCH for i in range(-1, count + 1)}
-    for x in xs.values():
-        resistor(cell, x, y, length)
-    edge = xs[count] + RES_W / 2 + RPM_GAP
-    for layer in ("rpm", "psdm", "npc"):
-        rect(cell, layer, -edge, y - HEAD - RPM_GAP, edge, y + length + HEAD + RPM_GAP)
-
-    ring = edge + RES_RING
-    guard_ring(cell, -ring, y - HEAD - RPM_GAP - RES_RING, ring, y + length + HEAD + RPM_GAP + RES_RING)
-    for side in (-1, 1):
-        for head in (y - HEAD / 2, y + length + HEAD / 2):
-            hwire(cell, "li1", head, side * xs[count], side * (ring + RING / 2), 0.19)
-    return xs
+    return res_row(cell, [length] * count, y)
 
 
 def heads(y, length, end):
@@ -244,28 +238,10 @@ def mim(cell, x, y, side, corner):
 # N-well rings
 # ------------------------------------------------------------------------------
 
-WELL = 0.18     # n-well beyond the n+ tap
-
 
 def well_ring(cell, x1, y1, x2, y2):
     """n+ tap ring around the box (x1, y1, x2, y2) in an n-well, met1 on its two sides."""
-    for inner, outer, layer in ((0, RING, "tap"), (-IMPLANT, RING + IMPLANT, "nsdm")):
-        rect(cell, layer, x1 - outer, y1 - outer, x2 + outer, y1 - inner)
-        rect(cell, layer, x1 - outer, y2 + inner, x2 + outer, y2 + outer)
-        rect(cell, layer, x1 - outer, y1 - outer, x1 - inner, y2 + outer)
-        rect(cell, layer, x2 + inner, y1 - outer, x2 + outer, y2 + outer)
-    reach = RING + WELL
-    rect(cell, "nwell", x1 - reach, y1 - reach, x2 + reach, y2 + reach)
-
-    mid = RING / 2
-    for y in (y1 - mid, y2 + mid):
-        cuts(cell, "licon", x1 + 0.05, y - CUT / 2, x2 - 0.05, y + CUT / 2, CUT, LICON)
-        hwire(cell, "li1", y, x1 - mid - CUT / 2, x2 + mid + CUT / 2, CUT)
-    for x in (x1 - mid, x2 + mid):
-        cuts(cell, "licon", x - CUT / 2, y1, x + CUT / 2, y2, CUT, LICON)
-        vwire(cell, "li1", x, y1 - mid - CUT / 2, y2 + mid + CUT / 2, CUT)
-        cuts(cell, "mcon", x - CUT / 2, y1 - mid - CUT / 2, x + CUT / 2, y2 + mid + CUT / 2, CUT, MCON)
-        vwire(cell, "met1", x, y1 - RING, y2 + RING, RING)
+    guard_ring(cell, x1, y1, x2, y2, well=True)
 
 
 # ------------------------------------------------------------------------------
@@ -357,7 +333,8 @@ def sink_row(cell, y, xs, kinds, rail):
 
 
 def res_row(cell, lengths, y):
-    """Like bank(), with its own length for each segment, bodies from y up.
+    """Row of segments, each with its own length, bodies from y up, and a
+    dummy at each end, in one implant box and guard ring.
 
     The dummies take the longest length. Returns x of each position, -1 and
     len(lengths) being the dummies."""
@@ -376,3 +353,21 @@ def res_row(cell, lengths, y):
         for head in (y - HEAD / 2, y + longest + HEAD / 2):
             hwire(cell, "li1", head, side * xs[count], side * (ring + RING / 2), 0.19)
     return xs
+
+
+# ------------------------------------------------------------------------------
+# Vias and tracks
+# ------------------------------------------------------------------------------
+
+
+def via1(cell, x, y):
+    centred(cell, "via", x, y, 0.15)
+
+
+def via2(cell, x, y):
+    centred(cell, "via2", x, y, 0.2)
+
+
+def mtrack(cell, y, x1, x2):
+    """met2 track, 0.28 wide so that a via2 fits its width."""
+    hwire(cell, "met2", y, min(x1, x2) - 0.2, max(x1, x2) + 0.2, 0.28)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 from shapes import (
+    mtrack, via1, via2,
     CUT, HEAD, LICON, RING, STRAP, TOP_STRIP, centred, cuts, guard_ring, heads, hwire,
     label, poly_contact, rect, res_link, res_row, sink_row, stack, vwire,
 )
@@ -81,19 +82,6 @@ CAP_Y     = RES_Y + 55.0
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-
-def via1(cell, x, y):
-    centred(cell, "via", x, y, 0.15)
-
-
-def via2(cell, x, y):
-    centred(cell, "via2", x, y, 0.2)
-
-
-def mtrack(cell, y, x1, x2):
-    """met2 track, 0.28 wide so that a via2 fits its width."""
-    hwire(cell, "met2", y, min(x1, x2) - 0.2, max(x1, x2) + 0.2, 0.28)
 
 
 def column_x(slot):
