@@ -3,9 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from shapes import (
-    mtrack, via1, via2,
-    HEAD, RING, SINK_TOP, TOP_STRIP, centred, guard_ring, heads, hwire, label, rect,
-    res_link, res_row, sink_row, stack, vwire,
+    HEAD, RING, SINK_TOP, TOP_STRIP, centred, guard_ring, heads, hwire, label, mtrack, rect,
+    res_link, res_row, sink_row, stack, via1, via2, vwire,
 )
 
 # ------------------------------------------------------------------------------

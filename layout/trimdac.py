@@ -3,9 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from shapes import (
-    mtrack, via1, via2,
-    CUT, HEAD, LICON, RING, STRAP, TOP_STRIP, centred, cuts, guard_ring, heads, hwire,
-    label, poly_contact, rect, res_link, res_row, sink_row, stack, vwire,
+    CUT, HEAD, LICON, RING, STRAP, TOP_STRIP, centred, cuts, guard_ring, heads, hwire, label,
+    mtrack, poly_contact, rect, res_link, res_row, sink_row, stack, via1, via2, vwire,
 )
 
 # ------------------------------------------------------------------------------
