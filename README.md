@@ -99,22 +99,22 @@ The model's records, run outside CI and given in full in `doc/model.rst`, are su
 
 ## 3 Set-up and use
 
-The project needs these tools. All but pytest and matplotlib come with the machine image; `.ci/run` installs pytest from PyPI, and `doc/plots.py` installs matplotlib from PyPI when it runs.
+The project needs the tools below. The version is the one that the last CI run used, and the source says where each comes from. `.ci/run` installs pytest from PyPI and GNU Make, g++ and coreutils from Debian's packages where they are missing, and `doc/plots.py` installs matplotlib from PyPI when it runs. The electronic design tools and the kit must be installed beforehand, each from its own project's release, and `.ci/run` stops with a line naming any that is missing.
 
-| tool | version |
-|---|---|
-| ngspice, with d_cosim | 45 |
-| Verilator | 5.046 |
-| Icarus Verilog | 13.0 |
-| KLayout, with its Python module klayout.db | 0.30.8 |
-| Magic | 8.3.629 |
-| netgen | 1.5.321 |
-| Python, with pytest | 3.11, pytest 9 |
-| GNU Make | 4.4 |
-| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | 26Q2 |
-| Yosys | 0.69 |
-| `signoff`, the project's sign-off command (`signoff help`) | 1.6c |
-
+| tool | version | source |
+|---|---|---|
+| ngspice, with XSPICE, KLU and the d_cosim code model (`ngspice vlnggen`) | 45 | ngspice project release, built from source |
+| Verilator | 5.046 | Verilator project release |
+| Icarus Verilog | 13.0 | Icarus Verilog project release (tag v13_0) |
+| KLayout, and its Python module klayout.db in `$PYTHON_EXE` | 0.30.8 (module 0.30.12) | KLayout project release; the module from PyPI (`klayout`) |
+| Magic | 8.3.629 | Open Circuit Design release |
+| netgen | 1.5.321 | Open Circuit Design release |
+| OpenROAD, with OpenROAD-flow-scripts in `$FLOW_HOME` | 26Q2 | The OpenROAD Project releases |
+| Yosys, with read_slang built in | 0.69 | YosysHQ release |
+| SKY130 kit `sky130A` in `$PDK_ROOT` (sky130_fd_pr, sky130_fd_sc_hd) | open_pdks 1.0.493 | SkyWater SKY130 PDK built by open_pdks |
+| `signoff`, the project's sign-off command (`signoff help`) | 1.6c | installed with the design environment, never copied into the project |
+| Python, with pytest and matplotlib | 3.11, pytest 9, matplotlib 3 | python.org; pytest and matplotlib from PyPI |
+| GNU Make, g++, coreutils (`stdbuf`) | 4.4, 12, 9 | Debian's packages |
 
 `PDK_ROOT` must name the folder that holds the SKY130 kit `sky130A` (its `libs.tech/ngspice/sky130.lib.spice` and `libs.tech/magic/sky130A.tech`). Every make target that reads the kit checks this first and stops with a one-line error that names `PDK_ROOT`. `FLOW_HOME` must name OpenROAD-flow-scripts' `flow` folder for the flow bench. `signoff` is the project's sign-off command and a tool that the project needs: the last line that `signoff run` prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
