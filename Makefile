@@ -7,13 +7,15 @@ CONFIG  := signoff/chukar.toml
 COSIM   := $(BUILD)/cosim/chukar_cal_cosim.so
 CALTOP  := $(BUILD)/cosim/calibrate_cosim.so
 PROBE   := $(BUILD)/cosim/probe_cosim.so
+RAMP    := $(BUILD)/cosim/ramp_cosim.so
 RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
+RAMPRTL := bench/probe/ramp_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv bench/probe/staircase.sv
 
 .PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry symmetry-swings flow signoff pending seed-check noise-parts clean
 
-all: kit $(COSIM) $(CALTOP) $(PROBE) layout
+all: kit $(COSIM) $(CALTOP) $(PROBE) $(RAMP) layout
 
 # the kit before anything that reads it, with a one-line error
 kit:
@@ -41,6 +43,9 @@ $(CALTOP): $(CALRTL)
 
 $(PROBE): $(ENGINES)
 	$(call vlnggen,vlnggen/probe,$(ENGINES),$@)
+
+$(RAMP): $(RAMPRTL)
+	$(call vlnggen,vlnggen/ramp,$(RAMPRTL),$@)
 
 # ------------------------------------------------------------------------------
 # Layout

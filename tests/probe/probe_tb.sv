@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// probe_tb.sv    self-checking testbench of bisection and probe
+// probe_tb.sv    self-checking testbench of bisection, probe, staircase
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -130,6 +130,23 @@ module probe_tb;
     end
 
     // -------------------------------------------------------------------------
+    // Staircase
+    // -------------------------------------------------------------------------
+
+    logic               stair_go = 1'b0;
+    logic signed [10:0] stair_level;
+    logic               stair_active;
+    logic               stair_finished;
+
+    staircase #(.WIDTH(11), .SPAN(639), .NEAR(63), .FINE(2), .COARSE(8)) stair (
+        .clk      (clk),
+        .go       (stair_go),
+        .level    (stair_level),
+        .active   (stair_active),
+        .finished (stair_finished)
+    );
+
+    // -------------------------------------------------------------------------
     // Case runners
     // -------------------------------------------------------------------------
 
@@ -183,6 +200,58 @@ module probe_tb;
         @(negedge clk) #1;
     endtask
 
+    // Every level from the first to the last is taken once, one a cycle.
+    int stair_levels [512];
+
+    task automatic run_staircase();
+        int  count = 0;
+        int  edges = 0;
+        int  peak = 0;
+        int  wrong = 0;
+        int  step;
+        int  expected;
+        bit  held;
+
+        @(negedge clk) #1 stair_go = 1'b1;
+        while (!stair_finished && edges < 2 * TIMEOUT + 100) begin
+            @(negedge clk) #1;
+            if (stair_active && !stair_finished && count < 512) begin
+                stair_levels[count] = int'(stair_level);
+                count++;
+            end
+            edges++;
+        end
+
+        for (int i = 1; i < count; i++) begin
+            if (stair_levels[i] > stair_levels[peak])
+                peak = i;
+            step = stair_levels[i] - stair_levels[i - 1];
+            if (i <= peak || step > 0)
+                expected = (stair_levels[i - 1] >= -63 && stair_levels[i - 1] < 63) ? 2 : 8;
+            else
+                expected = (stair_levels[i - 1] > -63 && stair_levels[i - 1] <= 63) ? -2 : -8;
+            wrong += (step != expected);
+        end
+        check("staircase levels",
+              count == 415 && stair_levels[0] == -639 && stair_levels[peak] == 639 &&
+              peak == 207 && stair_levels[414] == -639 && wrong == 0,
+              $sformatf("%0d levels, first %0d, peak %0d at %0d, last %0d, %0d wrong steps",
+                        count, stair_levels[0], stair_levels[peak], peak,
+                        stair_levels[count - 1], wrong));
+
+        held = 1'b1;
+        repeat (5) begin
+            @(negedge clk) #1;
+            held &= stair_finished && stair_level == -639;
+        end
+        @(negedge clk) #1 stair_go = 1'b0;
+        @(negedge clk) #1;
+        check("staircase holds, go low clears",
+              held && stair_level == 0 && !stair_active && !stair_finished,
+              $sformatf("level %0d, active %b, finished %b", stair_level, stair_active,
+                        stair_finished));
+    endtask
+
     // -------------------------------------------------------------------------
     // Cases
     // -------------------------------------------------------------------------
@@ -208,6 +277,9 @@ module probe_tb;
         run_split("split odd +300 even -500",  -500, 300,  -500, 300);
         run_split("split odd -500 even +300",  300,  -500, 300,  -500);
         run_split("split outside range",       3000, -3000, 2047, -2047);
+
+        // staircase through +-639 units and back
+        run_staircase();
 
         // go low keeps the engines idle
         idle = 1'b1;

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # -----------------------------------------------------------------------------
-# run.sh    build and run the bisection testbench
+# run.sh    build and run the bisection and staircase testbench
 # -----------------------------------------------------------------------------
 set -eu -o pipefail
 
@@ -10,7 +10,7 @@ bench=$here/../../bench/probe
 mkdir -p "$build"
 
 iverilog -g2012 -Wall -s probe_tb -o "$build/probe_tb.vvp" \
-    "$bench/bisection.sv" "$bench/probe.sv" "$here/probe_tb.sv"
+    "$bench/bisection.sv" "$bench/probe.sv" "$bench/staircase.sv" "$here/probe_tb.sv"
 
 # A crash before the summary line must fail as well.
 vvp -n "$build/probe_tb.vvp" | tee "$build/probe_tb.log"
