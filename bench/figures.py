@@ -15,6 +15,7 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
 CODES = 64
+CLOCK = 20e-9
 
 
 class BadRun(Exception):
@@ -170,6 +171,58 @@ def search_code(thresholds):
     return code
 
 
+def staircase(found, vdd):
+    """Levels and decisions of the ramp bench, in step order. A decision must
+    sit within a fifth of the supply of a rail."""
+    count = sum(re.fullmatch(r"level\d+", name) is not None for name in found)
+    if count == 0 or count != sum(re.fullmatch(r"decision\d+", name) is not None for name in found):
+        raise BadRun("the levels and their decisions do not pair up")
+    levels, decisions = [], []
+    for index in range(count):
+        levels.append(need(found, f"level{index}"))
+        output = need(found, f"decision{index}")
+        if 0.2 * vdd < output < 0.8 * vdd:
+            raise BadRun(f"decision {index} is undecided at {output:.3g} V")
+        decisions.append(output >= 0.8 * vdd)
+    return levels, decisions
+
+
+def flip_level(levels, decisions, old):
+    """The midpoint of the last level decided the old way and the level after
+    it, so a decision that chatters about the threshold counts at its last
+    change. The sweep must start on the old decision and end on the new."""
+    if decisions[0] != old or decisions[-1] == old:
+        raise BadRun(f"the sweep from {levels[0]:.6g} to {levels[-1]:.6g} V does not flip")
+    last = max(index for index, decision in enumerate(decisions) if decision == old)
+    return (levels[last] + levels[last + 1]) / 2
+
+
+def ramp(found, text, vdd):
+    """Flip levels of the staircase up and down, less the bisected threshold.
+    The larger magnitude is the memory in ramp use."""
+    vth = need(found, "vth")
+    levels, decisions = staircase(found, vdd)
+    clocks = (need(found, "t_ramp_end") - need(found, "t_ramp")) / CLOCK
+    if abs(clocks - len(levels)) > 0.5:
+        raise BadRun(f"the staircase ran {clocks:.1f} clocks, and {len(levels)} levels were printed")
+    peak = levels.index(max(levels))
+    rising, falling = levels[:peak + 1], levels[peak:]
+    if len(rising) < 2 or len(falling) < 2:
+        raise BadRun("the staircase does not go up and back down")
+    if any(high <= low for low, high in zip(rising, rising[1:])) or any(low >= high for high, low in zip(falling, falling[1:])):
+        raise BadRun("the staircase is not monotonic on each side of its peak")
+    up = flip_level(rising, decisions[:peak + 1], False) - vth
+    down = flip_level(falling, decisions[peak:], True) - vth
+    return {
+        "memory_mv": worst_magnitude(up, down) * 1e3,
+        "up_mv": up * 1e3,
+        "down_mv": down * 1e3,
+        "vth_mv": vth * 1e3,
+        "levels": len(levels),
+        "cpu_s": cpu_seconds(text),
+    }
+
+
 def function(found, text, vdd):
     count = sum(name.startswith("vin") for name in found)
     if count == 0 or count != sum(name.startswith("out") and name[3:].isdigit() for name in found):
@@ -209,7 +262,8 @@ def drift(found, text, vdd):
     return {"drift_uv_per_c": abs(hot - cold) / (85 - -20) * 1e6}
 
 
-BENCHES = {"calibrate": calibrate, "trim": trim, "function": function, "delay": delay, "noise": noise, "drift": drift}
+BENCHES = {"calibrate": calibrate, "trim": trim, "ramp": ramp, "function": function, "delay": delay, "noise": noise,
+           "drift": drift}
 
 
 # ------------------------------------------------------------------------------

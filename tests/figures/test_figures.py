@@ -110,6 +110,111 @@ def test_trim_refuses_short_sweep_and_falling_table():
 
 
 # ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+
+UNIT = 31.25e-6
+
+
+def ramp_units(span=639, near=63):
+    """Staircase levels in units, as the ramp bench's staircase engine takes
+    them: up from -span to +span, then back down."""
+    levels = [-span]
+    while levels[-1] < span:
+        levels.append(levels[-1] + (2 if -near <= levels[-1] < near else 8))
+    while levels[-1] > -span:
+        levels.append(levels[-1] - (2 if -near < levels[-1] <= near else 8))
+    return levels
+
+
+def ramp_log(up, down, vth=-0.35e-3, vdd=VDD, decide=None):
+    """A ramp bench log whose comparator decides high above vth + up on the
+    way up and above vth + down on the way down."""
+    units = ramp_units()
+    peak = units.index(max(units))
+    lines = [f"vth = {vth:.9g}", "t_ramp = 2.040335e-06", f"t_ramp_end = {2.040335e-06 + len(units) * 20e-9:.9g}",
+             "Total analysis time (seconds) = 212.5"]
+    for index, unit in enumerate(units):
+        level = vth + unit * UNIT
+        if decide is None:
+            high = level > vth + (up if index <= peak else down)
+        else:
+            high = decide(index, unit)
+        lines += [f"level{index} = {level:.9g}", f"decision{index} = {vdd if high else 0.0:.6g}"]
+    text = "\n".join(lines) + "\n"
+    return figures.values(text), text
+
+
+def test_ramp_units_match_the_engine():
+    units = ramp_units()
+    assert len(units) == 415 and units[0] == units[-1] == -639 and max(units) == 639
+    assert units[72:75] == [-63, -61, -59]
+
+
+@pytest.mark.parametrize("up, down, up_mv, down_mv", [(0.1e-3, -0.05e-3, 0.125, -0.0625),
+                                                      (-0.05e-3, 0.1e-3, -0.0625, 0.125),
+                                                      (0.0, 0.0, 0.0, 0.0)])
+def test_ramp_known_flips_both_orders(up, down, up_mv, down_mv):
+    result = figures.ramp(*ramp_log(up, down), VDD)
+    assert result["up_mv"] == pytest.approx(up_mv, abs=1e-6)
+    assert result["down_mv"] == pytest.approx(down_mv, abs=1e-6)
+    assert result["memory_mv"] == pytest.approx(max(abs(up_mv), abs(down_mv)), abs=1e-6)
+    assert result["vth_mv"] == pytest.approx(-0.35)
+    assert result["levels"] == 415
+    assert result["cpu_s"] == pytest.approx(212.5)
+
+
+def test_ramp_far_flip_on_coarse_steps():
+    result = figures.ramp(*ramp_log(5e-3, -3e-3), VDD)
+    assert result["up_mv"] == pytest.approx((4.96875 + 5.21875) / 2, abs=1e-6)
+    assert result["down_mv"] == pytest.approx((-2.96875 - 3.21875) / 2, abs=1e-6)
+    assert result["memory_mv"] == pytest.approx(5.09375, abs=1e-6)
+
+
+def test_ramp_chatter_counts_at_the_last_change():
+    # up: high at -1 and +1 units, low again at +3, high from +5
+    def decide(index, unit):
+        if index <= 207:
+            return unit in (-1, 1) or unit >= 5
+        return unit > 0
+    result = figures.ramp(*ramp_log(0, 0, decide=decide), VDD)
+    assert result["up_mv"] == pytest.approx(4 * UNIT * 1e3, abs=1e-6)
+    assert result["down_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("decide", [lambda index, unit: False,
+                                    lambda index, unit: True,
+                                    lambda index, unit: unit > 0 or index > 207])
+def test_ramp_refuses_a_staircase_that_does_not_flip(decide):
+    with pytest.raises(figures.BadRun):
+        figures.ramp(*ramp_log(0, 0, decide=decide), VDD)
+
+
+@pytest.mark.parametrize("change", ["level40 = 1.0x", "decision40 = 0.9", "t_ramp_end = 9.9e-06", "t_ramp = failed",
+                                    "vth = nan", "level41 = 0.05", "level415 = 0.001"])
+def test_ramp_refuses_garbled_values(change):
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    text += change + "\n"
+    with pytest.raises(figures.BadRun):
+        figures.ramp(figures.values(text), text, VDD)
+
+
+@pytest.mark.parametrize("name", ["level300", "decision12", "vth", "t_ramp", "t_ramp_end"])
+def test_ramp_refuses_missing_values(name):
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    del found[name]
+    with pytest.raises(figures.BadRun):
+        figures.ramp(found, text, VDD)
+
+
+def test_ramp_refuses_missing_cpu_time():
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    text = text.replace("Total analysis time (seconds) = 212.5\n", "")
+    with pytest.raises(figures.BadRun):
+        figures.ramp(found, text, VDD)
+
+
+# ------------------------------------------------------------------------------
 # Supply sensitivity
 # ------------------------------------------------------------------------------
 
