@@ -15,6 +15,7 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
 CODES = 64
+SEEDED_CODES = (0, 31, 32, 63)
 CLOCK = 20e-9
 
 
@@ -110,11 +111,22 @@ def crossing(points):
 
 
 def code_table(found, per_code=5):
-    count = sum(re.fullmatch(r"split\d+", name) is not None for name in found)
-    if count != CODES * per_code:
-        raise BadRun(f"{count} sweep points, not {CODES * per_code}")
-    sweep = [(need(found, f"input{index}"), need(found, f"split{index}")) for index in range(count)]
-    return [crossing(sweep[code * per_code:(code + 1) * per_code]) for code in range(CODES)]
+    """Crossing of each swept code, by code. Entries are numbered as in the
+    full table, and a run sweeps either every code or exactly the seeded
+    subset, each with all its points."""
+    entries = {int(name[5:]) for name in found if re.fullmatch(r"split\d+", name)}
+    entries |= {int(name[5:]) for name in found if re.fullmatch(r"input\d+", name)}
+    codes = sorted({entry // per_code for entry in entries})
+    if codes not in (list(range(CODES)), list(SEEDED_CODES)):
+        raise BadRun(f"the sweep holds codes {codes[:8]}{' ...' if len(codes) > 8 else ''}, "
+                     f"neither every code nor {', '.join(map(str, SEEDED_CODES))}")
+    table = {}
+    for code in codes:
+        points = range(code * per_code, (code + 1) * per_code)
+        if any(entry not in entries for entry in points):
+            raise BadRun(f"code {code} lacks sweep points")
+        table[code] = crossing([(need(found, f"input{entry}"), need(found, f"split{entry}")) for entry in points])
+    return table
 
 
 def code_gain(found, code, per_code=5):
@@ -138,26 +150,29 @@ def cal_shift(found, gain, step):
 
 
 def trim(found, text, vdd):
+    """Reach, step and untrimmed offset from the end codes and codes 31 and
+    32. Where every code was swept, also the table and the search's code."""
     probe_ran(found)
     latch = latch_term(found)
-    table = [value + latch for value in code_table(found)]
+    table = {code: value + latch for code, value in code_table(found).items()}
     gain = code_gain(found, 32)
-    step = (table[-1] - table[0]) / (CODES - 1)
+    step = (table[CODES - 1] - table[0]) / (CODES - 1)
     if step <= 0:
         raise BadRun("the code table does not rise with the code")
     shift = cal_shift(found, gain, step)
     result = {
-        "reach_mv": min(table[-1], -table[0]) * 1e3,
-        "vth63_mv": table[-1] * 1e3,
+        "reach_mv": min(table[CODES - 1], -table[0]) * 1e3,
+        "vth63_mv": table[CODES - 1] * 1e3,
         "vth0_mv": table[0] * 1e3,
         "step_mv": step * 1e3,
         "latch_mv": latch * 1e3,
         # the half unit sits with auxp in operation, so the aux currents balance at code 31.25
         "untrimmed_mv": (table[31] + 0.25 * (table[32] - table[31])) * 1e3,
         "cal_shift_steps": shift,
-        "search_code": search_code([value - shift * step for value in table]),
     }
-    result |= {f"vth_code{code:02d}_mv": value * 1e3 for code, value in enumerate(table)}
+    if len(table) == CODES:
+        result["search_code"] = search_code([table[code] - shift * step for code in range(CODES)])
+        result |= {f"vth_code{code:02d}_mv": table[code] * 1e3 for code in range(CODES)}
     return result
 
 

@@ -1,4 +1,4 @@
-chukar trim: threshold of every trim code
+chukar trim: threshold against the trim code
 * ------------------------------------------------------------------------------
 * trim.sp    comparator threshold against the forced trim code
 * ------------------------------------------------------------------------------
@@ -11,6 +11,7 @@ xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out ou
 .include probe.inc
 
 .param vcm = 0.9
+.param every_code = 0
 vripple_on ripple_on    0            0
 vstep      step         0            0
 vintercept intercept    0            0
@@ -28,6 +29,10 @@ vtrim5     trim5        0            {vdd}
 vcal_pin   cal          0            0
 
 
+* seeded run and forced full table, for the control section
+vseeded    seeded       0            {MC_MM_SWITCH}
+vevery     every        0            {every_code}
+
 * engine a only, from the third clock edge
 vgo_a      go_a         0            pwl(0 0 55n 0 55.1n {vdd})
 vgo_b      go_b         0            0
@@ -38,10 +43,14 @@ abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 * ------------------------------------------------------------------------------
 
 * The end codes are swept over +-64 mV. The input then follows the straight
-* line between them, and every code is swept +-4 mV about that line, so the
+* line between them, and each code is swept +-4 mV about that line, so the
 * bench prints the preamp output split at five points a code and the post
 * finds each crossing. One clocked bisection at code 32 gives the latch term
 * that every code shares. The logic sees no latch output during the DC runs.
+
+* Nominal devices sweep every code. A seeded die sweeps only codes 0, 31, 32
+* and 63, which its reach and untrimmed offset need, unless every_code is set
+* (model parameters, seed check). Entries keep the numbering of the full table.
 
 * KLU and no plain Newton try before gmin stepping take about 40 percent
 * off the DC sweeps of the drawn comparator.
@@ -50,6 +59,8 @@ abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 .control
 * loop vectors live in the const plot, which every later plot can see
 let supply = @vsupply[dc]
+let subset = @vseeded[dc] * (1 - @vevery[dc])
+let wanted = 1
 let code = 0
 let entry = 0
 let point = 0
@@ -75,26 +86,33 @@ meas dc end_high when split = 0
 alter vintercept dc = dc1.end_low
 alter vslope dc = (end_high - dc1.end_low) / 63
 
-* every code about the line
+* codes about the line
 while code < 64
-  alter vcode dc = code
-  alter vtrim0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
-  alter vtrim1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vtrim2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vtrim3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vtrim4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vtrim5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
-  dc vstep -0.004 0.004 0.002
-  let split = v(xdut.outp) - v(xdut.outn)
-  let input = v(vd)
-  let point = 0
-  while point < 5
-    let here = split[point]
-    let applied = input[point]
-    echo "split$&entry = $&here"
-    echo "input$&entry = $&applied"
-    let entry = entry + 1
-    let point = point + 1
+  let wanted = 1
+  if subset
+    let wanted = (code = 0) | (code = 31) | (code = 32) | (code = 63)
+  end
+  if wanted
+    alter vcode dc = code
+    alter vtrim0 dc = supply * (floor(code / 1) - 2 * floor(code / 2))
+    alter vtrim1 dc = supply * (floor(code / 2) - 2 * floor(code / 4))
+    alter vtrim2 dc = supply * (floor(code / 4) - 2 * floor(code / 8))
+    alter vtrim3 dc = supply * (floor(code / 8) - 2 * floor(code / 16))
+    alter vtrim4 dc = supply * (floor(code / 16) - 2 * floor(code / 32))
+    alter vtrim5 dc = supply * (floor(code / 32) - 2 * floor(code / 64))
+    dc vstep -0.004 0.004 0.002
+    let split = v(xdut.outp) - v(xdut.outn)
+    let input = v(vd)
+    let entry = code * 5
+    let point = 0
+    while point < 5
+      let here = split[point]
+      let applied = input[point]
+      echo "split$&entry = $&here"
+      echo "input$&entry = $&applied"
+      let entry = entry + 1
+      let point = point + 1
+    end
   end
   let code = code + 1
 end

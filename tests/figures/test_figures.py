@@ -69,18 +69,19 @@ def test_calibrate_refuses_broken_logs(case):
 # Trim
 # ------------------------------------------------------------------------------
 
-def trim_log(offset, step=1.1e-3, latch=0.2e-3, gain=8.0):
+def trim_log(offset, step=1.1e-3, latch=0.2e-3, gain=8.0, codes=range(64)):
     """A trim bench log whose code table is offset + step * (code - 31.25),
     the latch term included, swept five points a code about a line 0.5 mV
-    off the thresholds, as the deck sweeps about the line between its ends."""
-    lines, entry = [], 0
-    for code in range(64):
+    off the thresholds, as the deck sweeps about the line between its ends.
+    Entries are numbered as in the full table, whichever codes are swept."""
+    lines = []
+    for code in codes:
         threshold = offset + step * (code - 31.25) - latch
         centre = offset + step * (code - 31.25) + 0.0005
         for point in range(5):
+            entry = code * 5 + point
             applied = centre + (point - 2) * 0.002
             lines += [f"split{entry} = {gain * (applied - threshold):.9g}", f"input{entry} = {applied:.9g}"]
-            entry += 1
     dc32 = offset + step * 0.75 - latch
     lines += [f"vth_dc32 = {dc32:.9g}", f"vth_clk32 = {dc32 + latch:.9g}",
               f"split_run = {-gain * dc32:.9g}", f"split_cal = {-gain * (dc32 - 0.5 * step):.9g}", "probe_done = 1"]
@@ -98,6 +99,40 @@ def test_trim_known_table_both_ends(offset, reach, code):
     assert result["cal_shift_steps"] == pytest.approx(0.5, abs=1e-5)
     assert result["search_code"] == code
     assert result["vth_code00_mv"] == pytest.approx(offset * 1e3 - 1.1 * 31.25, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset, reach", [(3e-3, 31.375), (-3e-3, 31.925)])
+def test_trim_seeded_subset_gives_the_same_figures(offset, reach):
+    full = figures.trim(*trim_log(offset), VDD)
+    subset = figures.trim(*trim_log(offset, codes=(0, 31, 32, 63)), VDD)
+    assert subset["reach_mv"] == pytest.approx(reach, abs=1e-4)
+    assert subset["untrimmed_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    for name in ("reach_mv", "vth0_mv", "vth63_mv", "step_mv", "untrimmed_mv", "cal_shift_steps", "latch_mv"):
+        assert subset[name] == full[name]
+    assert "search_code" not in subset
+    assert not any(name.startswith("vth_code") for name in subset)
+    assert len([name for name in full if name.startswith("vth_code")]) == 64
+
+
+@pytest.mark.parametrize("codes", [(0, 31, 32), (0, 31, 32, 33, 63), (0, 30, 32, 63), range(63), range(1, 64)])
+def test_trim_refuses_other_shapes(codes):
+    with pytest.raises(figures.BadRun):
+        figures.trim(*trim_log(0, codes=codes), VDD)
+
+
+@pytest.mark.parametrize("change", ["split157 = 0.0x", "input318 = failed", "input320 = 0.001"])
+def test_trim_refuses_garbled_subset(change):
+    found, text = trim_log(0, codes=(0, 31, 32, 63))
+    text += change + "\n"
+    with pytest.raises(figures.BadRun):
+        figures.trim(figures.values(text), text, VDD)
+
+
+def test_trim_refuses_subset_with_a_missing_point():
+    found, text = trim_log(0, codes=(0, 31, 32, 63))
+    del found["input158"]
+    with pytest.raises(figures.BadRun):
+        figures.trim(found, text, VDD)
 
 
 def test_trim_refuses_short_sweep_and_falling_table():
