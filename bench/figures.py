@@ -17,6 +17,7 @@ CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
 CODES = 64
 SEEDED_CODES = (0, 31, 32, 63)
 CLOCK = 20e-9
+RAMP_UNIT = 31.25e-6
 
 
 class BadRun(Exception):
@@ -186,54 +187,61 @@ def search_code(thresholds):
     return code
 
 
-def staircase(found, vdd):
-    """Levels and decisions of the ramp bench, in step order. A decision must
-    sit within a fifth of the supply of a rail."""
+def staircase(found, vdd, vth):
+    """Levels of the ramp bench in staircase units from the bisected
+    threshold, and their decisions, in step order. Each level must lie on an
+    odd number of units, so a level taken on a step or under a moving
+    threshold fails, and each decision within a fifth of the supply of a
+    rail."""
     count = sum(re.fullmatch(r"level\d+", name) is not None for name in found)
     if count == 0 or count != sum(re.fullmatch(r"decision\d+", name) is not None for name in found):
         raise BadRun("the levels and their decisions do not pair up")
-    levels, decisions = [], []
+    units, decisions = [], []
     for index in range(count):
-        levels.append(need(found, f"level{index}"))
+        position = (need(found, f"level{index}") - vth) / RAMP_UNIT
+        nearest = round(position)
+        if abs(position - nearest) > 0.05 or nearest % 2 == 0:
+            raise BadRun(f"level {index} lies {position:.3f} units from the threshold, off the staircase")
+        units.append(nearest)
         output = need(found, f"decision{index}")
         if 0.2 * vdd < output < 0.8 * vdd:
             raise BadRun(f"decision {index} is undecided at {output:.3g} V")
         decisions.append(output >= 0.8 * vdd)
-    return levels, decisions
+    return units, decisions
 
 
-def flip_level(levels, decisions, old):
+def flip_level(units, decisions, old):
     """The midpoint of the last level decided the old way and the level after
     it, so a decision that chatters about the threshold counts at its last
     change. The sweep must start on the old decision and end on the new."""
     if decisions[0] != old or decisions[-1] == old:
-        raise BadRun(f"the sweep from {levels[0]:.6g} to {levels[-1]:.6g} V does not flip")
+        raise BadRun(f"the sweep from {units[0]} to {units[-1]} units does not flip")
     last = max(index for index, decision in enumerate(decisions) if decision == old)
-    return (levels[last] + levels[last + 1]) / 2
+    return (units[last] + units[last + 1]) // 2
 
 
 def ramp(found, text, vdd):
     """Flip levels of the staircase up and down, less the bisected threshold.
     The larger magnitude is the memory in ramp use."""
     vth = need(found, "vth")
-    levels, decisions = staircase(found, vdd)
+    units, decisions = staircase(found, vdd, vth)
     clocks = (need(found, "t_ramp_end") - need(found, "t_ramp")) / CLOCK
-    if abs(clocks - len(levels)) > 0.5:
-        raise BadRun(f"the staircase ran {clocks:.1f} clocks, and {len(levels)} levels were printed")
-    peak = levels.index(max(levels))
-    rising, falling = levels[:peak + 1], levels[peak:]
+    if abs(clocks - len(units)) > 0.5:
+        raise BadRun(f"the staircase ran {clocks:.1f} clocks, and {len(units)} levels were printed")
+    peak = units.index(max(units))
+    rising, falling = units[:peak + 1], units[peak:]
     if len(rising) < 2 or len(falling) < 2:
         raise BadRun("the staircase does not go up and back down")
     if any(high <= low for low, high in zip(rising, rising[1:])) or any(low >= high for high, low in zip(falling, falling[1:])):
         raise BadRun("the staircase is not monotonic on each side of its peak")
-    up = flip_level(rising, decisions[:peak + 1], False) - vth
-    down = flip_level(falling, decisions[peak:], True) - vth
+    up = flip_level(rising, decisions[:peak + 1], False) * RAMP_UNIT
+    down = flip_level(falling, decisions[peak:], True) * RAMP_UNIT
     return {
         "memory_mv": worst_magnitude(up, down) * 1e3,
         "up_mv": up * 1e3,
         "down_mv": down * 1e3,
         "vth_mv": vth * 1e3,
-        "levels": len(levels),
+        "levels": len(units),
         "cpu_s": cpu_seconds(text),
     }
 

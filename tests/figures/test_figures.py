@@ -162,7 +162,7 @@ def ramp_units(span=639, near=63):
     return levels
 
 
-def ramp_log(up, down, vth=-0.35e-3, vdd=VDD, decide=None):
+def ramp_log(up, down, vth=-0.35e-3, vdd=VDD, decide=None, digits=9):
     """A ramp bench log whose comparator decides high above vth + up on the
     way up and above vth + down on the way down."""
     units = ramp_units()
@@ -175,7 +175,7 @@ def ramp_log(up, down, vth=-0.35e-3, vdd=VDD, decide=None):
             high = level > vth + (up if index <= peak else down)
         else:
             high = decide(index, unit)
-        lines += [f"level{index} = {level:.9g}", f"decision{index} = {vdd if high else 0.0:.6g}"]
+        lines += [f"level{index} = {level:.{digits}g}", f"decision{index} = {vdd if high else 0.0:.6g}"]
     text = "\n".join(lines) + "\n"
     return figures.values(text), text
 
@@ -197,6 +197,12 @@ def test_ramp_known_flips_both_orders(up, down, up_mv, down_mv):
     assert result["vth_mv"] == pytest.approx(-0.35)
     assert result["levels"] == 415
     assert result["cpu_s"] == pytest.approx(212.5)
+
+
+@pytest.mark.parametrize("vth", [-0.376e-3, -0.28e-3, 0.312e-3, -1.234567e-3])
+def test_ramp_flip_at_the_threshold_is_zero_at_six_digits(vth):
+    result = figures.ramp(*ramp_log(0, 0, vth=vth, digits=6), VDD)
+    assert result["memory_mv"] == 0 and result["up_mv"] == 0 and result["down_mv"] == 0
 
 
 def test_ramp_far_flip_on_coarse_steps():
@@ -226,7 +232,8 @@ def test_ramp_refuses_a_staircase_that_does_not_flip(decide):
 
 
 @pytest.mark.parametrize("change", ["level40 = 1.0x", "decision40 = 0.9", "t_ramp_end = 9.9e-06", "t_ramp = failed",
-                                    "vth = nan", "level41 = 0.05", "level415 = 0.001"])
+                                    "vth = nan", "level41 = 0.05", "level415 = 0.001", "level100 = -0.00035",
+                                    "level120 = 0.00001"])
 def test_ramp_refuses_garbled_values(change):
     found, text = ramp_log(0.1e-3, -0.05e-3)
     text += change + "\n"

@@ -46,7 +46,7 @@ def test_may_fail_follows_the_benches():
     assert runs.may_fail("trim") == ("crossing",)
     assert runs.may_fail("calibrate") == ()
     with pytest.raises(SweepError):
-        runs.may_fail("ramp")
+        runs.may_fail("absent")
 
 
 # ------------------------------------------------------------------------------
