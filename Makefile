@@ -139,11 +139,13 @@ pending:
 check: all test pending signoff
 
 # trim and calibrate on one seed see the same offset (recorded in doc/). The
+# trim bench sweeps every code on a seeded die only with every_code set. The
 # sim exits 1 while rows such as agreement have no figure, and seed_check.py
 # fails on its own where a run left no figures.
 seed-check: all
-	-signoff sim $(CONFIG) trim calibrate --corner tt --samples 2
-	python3 tests/seed_check.py $(BUILD)/signoff/chukar.sim.trim+calibrate/spec
+	-signoff sim $(CONFIG) trim --corner tt --samples 2 --at every_code=1 --out $(BUILD)/seed-check/trim
+	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --out $(BUILD)/seed-check/calibrate
+	python3 tests/seed_check.py $(BUILD)/seed-check/trim/spec $(BUILD)/seed-check/calibrate/spec
 
 # ------------------------------------------------------------------------------
 # Recorded sweeps outside CI
