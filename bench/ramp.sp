@@ -68,10 +68,10 @@ let here = 0
 let decided = 0
 save vd code_a out ramp_on
 
-tran 1n 10500n
+tran 1n 10360n
 rusage all
 
-meas tran vth        find v(code_a)  at = 10490n
+meas tran vth        find v(code_a)  at = 10350n
 meas tran t_ramp     when v(ramp_on) = 0.5 rise = 1
 meas tran t_ramp_end when v(ramp_on) = 0.5 fall = 1
 let first = floor(t_ramp / 1e-9)
