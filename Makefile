@@ -7,13 +7,15 @@ CONFIG  := signoff/chukar.toml
 COSIM   := $(BUILD)/cosim/chukar_cal_cosim.so
 CALTOP  := $(BUILD)/cosim/calibrate_cosim.so
 PROBE   := $(BUILD)/cosim/probe_cosim.so
+RAMP    := $(BUILD)/cosim/ramp_cosim.so
 RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
+RAMPRTL := bench/probe/ramp_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv bench/probe/staircase.sv
 
 .PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry symmetry-swings flow signoff pending seed-check noise-parts clean
 
-all: kit $(COSIM) $(CALTOP) $(PROBE) layout
+all: kit $(COSIM) $(CALTOP) $(PROBE) $(RAMP) layout
 
 # the kit before anything that reads it, with a one-line error
 kit:
@@ -41,6 +43,9 @@ $(CALTOP): $(CALRTL)
 
 $(PROBE): $(ENGINES)
 	$(call vlnggen,vlnggen/probe,$(ENGINES),$@)
+
+$(RAMP): $(RAMPRTL)
+	$(call vlnggen,vlnggen/ramp,$(RAMPRTL),$@)
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -134,11 +139,13 @@ pending:
 check: all test pending signoff
 
 # trim and calibrate on one seed see the same offset (recorded in doc/). The
+# trim bench sweeps every code on a seeded die only with every_code set. The
 # sim exits 1 while rows such as agreement have no figure, and seed_check.py
 # fails on its own where a run left no figures.
 seed-check: all
-	-signoff sim $(CONFIG) trim calibrate --corner tt --samples 2
-	python3 tests/seed_check.py $(BUILD)/signoff/chukar.sim.trim+calibrate/spec
+	-signoff sim $(CONFIG) trim --corner tt --samples 2 --at every_code=1 --out $(BUILD)/seed-check/trim
+	-signoff sim $(CONFIG) calibrate --corner tt --samples 2 --out $(BUILD)/seed-check/calibrate
+	python3 tests/seed_check.py $(BUILD)/seed-check/trim/spec $(BUILD)/seed-check/calibrate/spec
 
 # ------------------------------------------------------------------------------
 # Recorded sweeps outside CI

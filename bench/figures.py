@@ -15,6 +15,9 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 FLOAT = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CPU = re.compile(r"^\s*Total analysis time \(seconds\)\s*=\s*(\S+)", re.M)
 CODES = 64
+SEEDED_CODES = (0, 31, 32, 63)
+CLOCK = 20e-9
+RAMP_UNIT = 31.25e-6
 
 
 class BadRun(Exception):
@@ -109,11 +112,22 @@ def crossing(points):
 
 
 def code_table(found, per_code=5):
-    count = sum(re.fullmatch(r"split\d+", name) is not None for name in found)
-    if count != CODES * per_code:
-        raise BadRun(f"{count} sweep points, not {CODES * per_code}")
-    sweep = [(need(found, f"input{index}"), need(found, f"split{index}")) for index in range(count)]
-    return [crossing(sweep[code * per_code:(code + 1) * per_code]) for code in range(CODES)]
+    """Crossing of each swept code, by code. Entries are numbered as in the
+    full table, and a run sweeps either every code or exactly the seeded
+    subset, each with all its points."""
+    entries = {int(name[5:]) for name in found if re.fullmatch(r"split\d+", name)}
+    entries |= {int(name[5:]) for name in found if re.fullmatch(r"input\d+", name)}
+    codes = sorted({entry // per_code for entry in entries})
+    if codes not in (list(range(CODES)), list(SEEDED_CODES)):
+        raise BadRun(f"the sweep holds codes {codes[:8]}{' ...' if len(codes) > 8 else ''}, "
+                     f"neither every code nor {', '.join(map(str, SEEDED_CODES))}")
+    table = {}
+    for code in codes:
+        points = range(code * per_code, (code + 1) * per_code)
+        if any(entry not in entries for entry in points):
+            raise BadRun(f"code {code} lacks sweep points")
+        table[code] = crossing([(need(found, f"input{entry}"), need(found, f"split{entry}")) for entry in points])
+    return table
 
 
 def code_gain(found, code, per_code=5):
@@ -137,26 +151,29 @@ def cal_shift(found, gain, step):
 
 
 def trim(found, text, vdd):
+    """Reach, step and untrimmed offset from the end codes and codes 31 and
+    32. Where every code was swept, also the table and the search's code."""
     probe_ran(found)
     latch = latch_term(found)
-    table = [value + latch for value in code_table(found)]
+    table = {code: value + latch for code, value in code_table(found).items()}
     gain = code_gain(found, 32)
-    step = (table[-1] - table[0]) / (CODES - 1)
+    step = (table[CODES - 1] - table[0]) / (CODES - 1)
     if step <= 0:
         raise BadRun("the code table does not rise with the code")
     shift = cal_shift(found, gain, step)
     result = {
-        "reach_mv": min(table[-1], -table[0]) * 1e3,
-        "vth63_mv": table[-1] * 1e3,
+        "reach_mv": min(table[CODES - 1], -table[0]) * 1e3,
+        "vth63_mv": table[CODES - 1] * 1e3,
         "vth0_mv": table[0] * 1e3,
         "step_mv": step * 1e3,
         "latch_mv": latch * 1e3,
         # the half unit sits with auxp in operation, so the aux currents balance at code 31.25
         "untrimmed_mv": (table[31] + 0.25 * (table[32] - table[31])) * 1e3,
         "cal_shift_steps": shift,
-        "search_code": search_code([value - shift * step for value in table]),
     }
-    result |= {f"vth_code{code:02d}_mv": value * 1e3 for code, value in enumerate(table)}
+    if len(table) == CODES:
+        result["search_code"] = search_code([table[code] - shift * step for code in range(CODES)])
+        result |= {f"vth_code{code:02d}_mv": table[code] * 1e3 for code in range(CODES)}
     return result
 
 
@@ -168,6 +185,65 @@ def search_code(thresholds):
         if thresholds[code | 1 << bit] < 0:
             code |= 1 << bit
     return code
+
+
+def staircase(found, vdd, vth):
+    """Levels of the ramp bench in staircase units from the bisected
+    threshold, and their decisions, in step order. Each level must lie on an
+    odd number of units, so a level taken on a step or under a moving
+    threshold fails, and each decision within a fifth of the supply of a
+    rail."""
+    count = sum(re.fullmatch(r"level\d+", name) is not None for name in found)
+    if count == 0 or count != sum(re.fullmatch(r"decision\d+", name) is not None for name in found):
+        raise BadRun("the levels and their decisions do not pair up")
+    units, decisions = [], []
+    for index in range(count):
+        position = (need(found, f"level{index}") - vth) / RAMP_UNIT
+        nearest = round(position)
+        if abs(position - nearest) > 0.05 or nearest % 2 == 0:
+            raise BadRun(f"level {index} lies {position:.3f} units from the threshold, off the staircase")
+        units.append(nearest)
+        output = need(found, f"decision{index}")
+        if 0.2 * vdd < output < 0.8 * vdd:
+            raise BadRun(f"decision {index} is undecided at {output:.3g} V")
+        decisions.append(output >= 0.8 * vdd)
+    return units, decisions
+
+
+def flip_level(units, decisions, old):
+    """The midpoint of the last level decided the old way and the level after
+    it, so a decision that chatters about the threshold counts at its last
+    change. The sweep must start on the old decision and end on the new."""
+    if decisions[0] != old or decisions[-1] == old:
+        raise BadRun(f"the sweep from {units[0]} to {units[-1]} units does not flip")
+    last = max(index for index, decision in enumerate(decisions) if decision == old)
+    return (units[last] + units[last + 1]) // 2
+
+
+def ramp(found, text, vdd):
+    """Flip levels of the staircase up and down, less the bisected threshold.
+    The larger magnitude is the memory in ramp use."""
+    vth = need(found, "vth")
+    units, decisions = staircase(found, vdd, vth)
+    clocks = (need(found, "t_ramp_end") - need(found, "t_ramp")) / CLOCK
+    if abs(clocks - len(units)) > 0.5:
+        raise BadRun(f"the staircase ran {clocks:.1f} clocks, and {len(units)} levels were printed")
+    peak = units.index(max(units))
+    rising, falling = units[:peak + 1], units[peak:]
+    if len(rising) < 2 or len(falling) < 2:
+        raise BadRun("the staircase does not go up and back down")
+    if any(high <= low for low, high in zip(rising, rising[1:])) or any(low >= high for high, low in zip(falling, falling[1:])):
+        raise BadRun("the staircase is not monotonic on each side of its peak")
+    up = flip_level(rising, decisions[:peak + 1], False) * RAMP_UNIT
+    down = flip_level(falling, decisions[peak:], True) * RAMP_UNIT
+    return {
+        "memory_mv": worst_magnitude(up, down) * 1e3,
+        "up_mv": up * 1e3,
+        "down_mv": down * 1e3,
+        "vth_mv": vth * 1e3,
+        "levels": len(units),
+        "cpu_s": cpu_seconds(text),
+    }
 
 
 def function(found, text, vdd):
@@ -209,7 +285,8 @@ def drift(found, text, vdd):
     return {"drift_uv_per_c": abs(hot - cold) / (85 - -20) * 1e6}
 
 
-BENCHES = {"calibrate": calibrate, "trim": trim, "function": function, "delay": delay, "noise": noise, "drift": drift}
+BENCHES = {"calibrate": calibrate, "trim": trim, "ramp": ramp, "function": function, "delay": delay, "noise": noise,
+           "drift": drift}
 
 
 # ------------------------------------------------------------------------------

@@ -69,18 +69,19 @@ def test_calibrate_refuses_broken_logs(case):
 # Trim
 # ------------------------------------------------------------------------------
 
-def trim_log(offset, step=1.1e-3, latch=0.2e-3, gain=8.0):
+def trim_log(offset, step=1.1e-3, latch=0.2e-3, gain=8.0, codes=range(64)):
     """A trim bench log whose code table is offset + step * (code - 31.25),
     the latch term included, swept five points a code about a line 0.5 mV
-    off the thresholds, as the deck sweeps about the line between its ends."""
-    lines, entry = [], 0
-    for code in range(64):
+    off the thresholds, as the deck sweeps about the line between its ends.
+    Entries are numbered as in the full table, whichever codes are swept."""
+    lines = []
+    for code in codes:
         threshold = offset + step * (code - 31.25) - latch
         centre = offset + step * (code - 31.25) + 0.0005
         for point in range(5):
+            entry = code * 5 + point
             applied = centre + (point - 2) * 0.002
             lines += [f"split{entry} = {gain * (applied - threshold):.9g}", f"input{entry} = {applied:.9g}"]
-            entry += 1
     dc32 = offset + step * 0.75 - latch
     lines += [f"vth_dc32 = {dc32:.9g}", f"vth_clk32 = {dc32 + latch:.9g}",
               f"split_run = {-gain * dc32:.9g}", f"split_cal = {-gain * (dc32 - 0.5 * step):.9g}", "probe_done = 1"]
@@ -100,6 +101,40 @@ def test_trim_known_table_both_ends(offset, reach, code):
     assert result["vth_code00_mv"] == pytest.approx(offset * 1e3 - 1.1 * 31.25, abs=1e-4)
 
 
+@pytest.mark.parametrize("offset, reach", [(3e-3, 31.375), (-3e-3, 31.925)])
+def test_trim_seeded_subset_gives_the_same_figures(offset, reach):
+    full = figures.trim(*trim_log(offset), VDD)
+    subset = figures.trim(*trim_log(offset, codes=(0, 31, 32, 63)), VDD)
+    assert subset["reach_mv"] == pytest.approx(reach, abs=1e-4)
+    assert subset["untrimmed_mv"] == pytest.approx(offset * 1e3, abs=1e-4)
+    for name in ("reach_mv", "vth0_mv", "vth63_mv", "step_mv", "untrimmed_mv", "cal_shift_steps", "latch_mv"):
+        assert subset[name] == full[name]
+    assert "search_code" not in subset
+    assert not any(name.startswith("vth_code") for name in subset)
+    assert len([name for name in full if name.startswith("vth_code")]) == 64
+
+
+@pytest.mark.parametrize("codes", [(0, 31, 32), (0, 31, 32, 33, 63), (0, 30, 32, 63), range(63), range(1, 64)])
+def test_trim_refuses_other_shapes(codes):
+    with pytest.raises(figures.BadRun):
+        figures.trim(*trim_log(0, codes=codes), VDD)
+
+
+@pytest.mark.parametrize("change", ["split157 = 0.0x", "input318 = failed", "input320 = 0.001"])
+def test_trim_refuses_garbled_subset(change):
+    found, text = trim_log(0, codes=(0, 31, 32, 63))
+    text += change + "\n"
+    with pytest.raises(figures.BadRun):
+        figures.trim(figures.values(text), text, VDD)
+
+
+def test_trim_refuses_subset_with_a_missing_point():
+    found, text = trim_log(0, codes=(0, 31, 32, 63))
+    del found["input158"]
+    with pytest.raises(figures.BadRun):
+        figures.trim(found, text, VDD)
+
+
 def test_trim_refuses_short_sweep_and_falling_table():
     found, text = trim_log(0)
     del found["split7"]
@@ -107,6 +142,118 @@ def test_trim_refuses_short_sweep_and_falling_table():
         figures.trim(found, text, VDD)
     with pytest.raises(figures.BadRun):
         figures.trim(*trim_log(0, step=-1.1e-3), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Ramp
+# ------------------------------------------------------------------------------
+
+UNIT = 31.25e-6
+
+
+def ramp_units(span=639, near=63):
+    """Staircase levels in units, as the ramp bench's staircase engine takes
+    them: up from -span to +span, then back down."""
+    levels = [-span]
+    while levels[-1] < span:
+        levels.append(levels[-1] + (2 if -near <= levels[-1] < near else 8))
+    while levels[-1] > -span:
+        levels.append(levels[-1] - (2 if -near < levels[-1] <= near else 8))
+    return levels
+
+
+def ramp_log(up, down, vth=-0.35e-3, vdd=VDD, decide=None, digits=9):
+    """A ramp bench log whose comparator decides high above vth + up on the
+    way up and above vth + down on the way down."""
+    units = ramp_units()
+    peak = units.index(max(units))
+    lines = [f"vth = {vth:.9g}", "t_ramp = 2.040335e-06", f"t_ramp_end = {2.040335e-06 + len(units) * 20e-9:.9g}",
+             "Total analysis time (seconds) = 212.5"]
+    for index, unit in enumerate(units):
+        level = vth + unit * UNIT
+        if decide is None:
+            high = level > vth + (up if index <= peak else down)
+        else:
+            high = decide(index, unit)
+        lines += [f"level{index} = {level:.{digits}g}", f"decision{index} = {vdd if high else 0.0:.6g}"]
+    text = "\n".join(lines) + "\n"
+    return figures.values(text), text
+
+
+def test_ramp_units_match_the_engine():
+    units = ramp_units()
+    assert len(units) == 415 and units[0] == units[-1] == -639 and max(units) == 639
+    assert units[72:75] == [-63, -61, -59]
+
+
+@pytest.mark.parametrize("up, down, up_mv, down_mv", [(0.1e-3, -0.05e-3, 0.125, -0.0625),
+                                                      (-0.05e-3, 0.1e-3, -0.0625, 0.125),
+                                                      (0.0, 0.0, 0.0, 0.0)])
+def test_ramp_known_flips_both_orders(up, down, up_mv, down_mv):
+    result = figures.ramp(*ramp_log(up, down), VDD)
+    assert result["up_mv"] == pytest.approx(up_mv, abs=1e-6)
+    assert result["down_mv"] == pytest.approx(down_mv, abs=1e-6)
+    assert result["memory_mv"] == pytest.approx(max(abs(up_mv), abs(down_mv)), abs=1e-6)
+    assert result["vth_mv"] == pytest.approx(-0.35)
+    assert result["levels"] == 415
+    assert result["cpu_s"] == pytest.approx(212.5)
+
+
+@pytest.mark.parametrize("vth", [-0.376e-3, -0.28e-3, 0.312e-3, -1.234567e-3])
+def test_ramp_flip_at_the_threshold_is_zero_at_six_digits(vth):
+    result = figures.ramp(*ramp_log(0, 0, vth=vth, digits=6), VDD)
+    assert result["memory_mv"] == 0 and result["up_mv"] == 0 and result["down_mv"] == 0
+
+
+def test_ramp_far_flip_on_coarse_steps():
+    result = figures.ramp(*ramp_log(5e-3, -3e-3), VDD)
+    assert result["up_mv"] == pytest.approx((4.96875 + 5.21875) / 2, abs=1e-6)
+    assert result["down_mv"] == pytest.approx((-2.96875 - 3.21875) / 2, abs=1e-6)
+    assert result["memory_mv"] == pytest.approx(5.09375, abs=1e-6)
+
+
+def test_ramp_chatter_counts_at_the_last_change():
+    # up: high at -1 and +1 units, low again at +3, high from +5
+    def decide(index, unit):
+        if index <= 207:
+            return unit in (-1, 1) or unit >= 5
+        return unit > 0
+    result = figures.ramp(*ramp_log(0, 0, decide=decide), VDD)
+    assert result["up_mv"] == pytest.approx(4 * UNIT * 1e3, abs=1e-6)
+    assert result["down_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("decide", [lambda index, unit: False,
+                                    lambda index, unit: True,
+                                    lambda index, unit: unit > 0 or index > 207])
+def test_ramp_refuses_a_staircase_that_does_not_flip(decide):
+    with pytest.raises(figures.BadRun):
+        figures.ramp(*ramp_log(0, 0, decide=decide), VDD)
+
+
+@pytest.mark.parametrize("change", ["level40 = 1.0x", "decision40 = 0.9", "t_ramp_end = 9.9e-06", "t_ramp = failed",
+                                    "vth = nan", "level41 = 0.05", "level415 = 0.001", "level100 = -0.00035",
+                                    "level120 = 0.00001"])
+def test_ramp_refuses_garbled_values(change):
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    text += change + "\n"
+    with pytest.raises(figures.BadRun):
+        figures.ramp(figures.values(text), text, VDD)
+
+
+@pytest.mark.parametrize("name", ["level300", "decision12", "vth", "t_ramp", "t_ramp_end"])
+def test_ramp_refuses_missing_values(name):
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    del found[name]
+    with pytest.raises(figures.BadRun):
+        figures.ramp(found, text, VDD)
+
+
+def test_ramp_refuses_missing_cpu_time():
+    found, text = ramp_log(0.1e-3, -0.05e-3)
+    text = text.replace("Total analysis time (seconds) = 212.5\n", "")
+    with pytest.raises(figures.BadRun):
+        figures.ramp(found, text, VDD)
 
 
 # ------------------------------------------------------------------------------
