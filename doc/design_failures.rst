@@ -321,3 +321,24 @@ make, which inherited ``-j``, ``-k`` and the job server of the make that ran
 the configurations, and stopped on "No rule to make target
 2_1_floorplan.sdc". The configurations now run with MAKEFLAGS, MFLAGS,
 MAKELEVEL and MAKEOVERRIDES removed from their environment.
+
+30 Co-simulated output vector over 32 bits
+==========================================
+
+The first logic model of the ramp bench put chukar_cal, the bisection engine
+and the staircase engine behind one output vector of 35 bits. The bits
+reached the deck three places off, so trim[5] drove the trim2 pin,
+calibration ended on a wrong code with the threshold at -27.7 mV, and the
+staircase never crossed it (the post failed with "does not flip"). Whether
+d_cosim or the vlnggen shim drops the upper word was not traced. The model's
+output vector is now exactly 32 bits: the staircase shows one ramp_on flag
+for its whole run, and the deck measures its rise and fall.
+
+31 Rounding in the ramp figure
+==============================
+
+At ff_hot the first ramp run printed a memory of 5.4e-17 mV, the rounding
+left when the flip levels were taken as voltages less the threshold. The
+post now turns each level into whole staircase units from the threshold and
+requires odd units, so a comparator without memory gives exactly zero and a
+level off the staircase fails the run.
