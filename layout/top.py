@@ -141,11 +141,11 @@ def band(cell):
 
     for side in (-1, 1):
         # vss from the trim DAC's ring, vdd up to its met5 line
-        rect(cell, "met1", side * 9.465, LINES["vss"] - 0.2, side * 9.875, TRIMDAC_Y + 1.0)
-        stack(cell, side * 9.67, LINES["vss"], "met1", "met2")
+        rect(cell, "met1", side * 9.455, LINES["vss"] - 0.2, side * 9.865, TRIMDAC_Y + 1.0)
+        stack(cell, side * 9.66, LINES["vss"], "met1", "met2")
         up_to_met5(cell, side * 7.0, LINES["vdd"], "met2", side * VDD5)
         up_to_met5(cell, side * VSS5, LINES["vss"], "met2")
-        m5(cell, side * VSS5, 0, LINES["vss"] + 0.8)
+        m5(cell, side * VSS5, 0, LINES["vss"] + 1.6)
         m5(cell, side * VDD5, 0, SWITCH_Y + 21.3)
         label(cell, "text5", "vss", side * VSS5, 0.4)
         label(cell, "text5", "vdd", side * VDD5, 0.4)
@@ -176,8 +176,8 @@ def trim_region(cell):
         # vdd from the divider's met3 plane, and vdd guards between the aux
         # filter capacitors and out/outb along the capacitors
         up_to_met5(cell, side * 6.0, TRIMDAC_Y + 280.0, "met3", side * VDD5)
-        m4(cell, side * GUARD_X, TRIMDAC_Y + 298.0, top, 0.34)
-        centred(cell, "via3", side * GUARD_X, TRIMDAC_Y + 299.0, 0.2)
+        m4(cell, side * GUARD_X, TRIMDAC_Y + 279.7, top, 0.34)
+        rect(cell, "met4", side * 8.5, TRIMDAC_Y + 279.41, side * (GUARD_X + 0.17), TRIMDAC_Y + 280.59)
 
 
 def gap_low(cell):
@@ -249,7 +249,8 @@ def preamp_region(cell):
         stack(cell, side * 5.885, y, "met1", "met4")
         stack(cell, side * 4.9, PREAMP_Y - 9.0, "met2", "met4")
 
-        y = PREAMP_Y + 3.0
+        # low enough to clear the output capacitors' plates
+        y = PREAMP_Y + 2.4
         stack(cell, side * 8.5, y, "met1", "met4")
         m4h(cell, y, side * 8.5, side * INPUT_X)
         m4(cell, side * INPUT_X, y - 0.15, 421.55)
@@ -264,8 +265,10 @@ def gap_high(cell):
     outputs, vss across to the switches' ring."""
     for side in (-1, 1):
         m4h(cell, 421.4, side * INPUT_X, side * 3.4)
-        m4(cell, side * 3.4, 421.25, SWITCH_Y + 3.15)
-        stack(cell, side * 3.4, SWITCH_Y + 2.9, "met3", "met4")
+        m4(cell, side * 3.4, 421.25, SWITCH_Y + 1.25)
+        centred(cell, "via3", side * 3.4, SWITCH_Y + 1.0, 0.2)
+        centred(cell, "met3", side * 3.4, SWITCH_Y + 1.0, 0.32, 0.5)
+        centred(cell, "met4", side * 3.4, SWITCH_Y + 1.0, 0.5)
         rect(cell, "met1", side * 7.1, 421.6, side * 9.41, 422.0)
         rect(cell, "met1", side * 7.1, 421.6, side * 7.51, SWITCH_Y + 1.0)
 
@@ -293,6 +296,7 @@ def slice_cell(layout, blocks):
     place(cell, blocks["latch"], 0, LATCH_Y, mirror=True)
     place(cell, blocks["preamp"], 0, PREAMP_Y)
     place(cell, blocks["inswitch"], 0, SWITCH_Y)
+    edge_fill(cell, blocks["trimdac"], TRIMDAC_Y, False)
     edge_fill(cell, blocks["latch"], LATCH_Y, True)
 
     band(cell)

@@ -29,7 +29,7 @@ COLUMNS   = {"-": "dummy", "h": "lower", "H": "upper"}
 PITCH     = 1.35        # sink columns, dummies at both row ends
 PAIR      = 1.58        # steering pairs, out strips shared with the neighbour
 ROW_PITCH = 33.0
-RING_X    = 9.465       # inner edge of every ring in x
+RING_X    = 9.455       # inner edge of every ring in x, 0.27 um clear of an abutted slice's ring
 
 # heights above a row's base
 JOG       = 25.85
