@@ -11,9 +11,9 @@ RTL     := rtl/chukar_cal_cosim.sv rtl/chukar_cal.sv
 ENGINES := bench/probe/bisection.sv bench/probe/probe.sv
 CALRTL  := bench/probe/calibrate_top.sv rtl/chukar_cal.sv bench/probe/bisection.sv
 
-.PHONY: all kit layout layout-png calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry symmetry-swings flow signoff pending seed-check noise-parts clean
+.PHONY: all kit layout layout-png views calibrate check test test-probe test-figures test-noise test-sweep test-calibrate test-model test-logic test-flow test-plots test-supply test-symmetry symmetry-swings flow signoff pending seed-check noise-parts clean
 
-all: kit $(COSIM) $(CALTOP) $(PROBE) layout
+all: kit $(COSIM) $(CALTOP) $(PROBE) layout views
 
 # the kit before anything that reads it, with a one-line error
 kit:
@@ -46,8 +46,11 @@ $(PROBE): $(ENGINES)
 # Layout
 # ------------------------------------------------------------------------------
 
-# every layout/NAME.py but the shared modules draws the block NAME
-DRAWN   := $(filter-out draw render shapes,$(basename $(notdir $(wildcard layout/*.py))))
+# every layout/NAME.py but the shared modules draws the block NAME, and
+# layout/top.py draws the slice, the tile, the top and the array from them
+BLOCKS  := $(filter-out draw render shapes top lef cdl,$(basename $(notdir $(wildcard layout/*.py))))
+TOPS    := chukar_slice chukar_tile chukar chukar_array3
+DRAWN   := $(BLOCKS) $(TOPS)
 GDS     := $(DRAWN:%=$(BUILD)/gds/%.gds)
 PYTHON_EXE ?= python3
 
@@ -55,10 +58,30 @@ layout: $(GDS)
 
 # views committed in doc/
 layout-png: $(GDS)
-	$(PYTHON_EXE) layout/render.py $(BUILD)/gds doc $(DRAWN)
+	$(PYTHON_EXE) layout/render.py $(BUILD)/gds doc $(BLOCKS) chukar_slice
 
-$(BUILD)/gds/%.gds: layout/%.py layout/shapes.py layout/draw.py
+$(BLOCKS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: layout/%.py layout/shapes.py layout/draw.py
 	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds $*
+
+$(TOPS:%=$(BUILD)/gds/%.gds) &: $(wildcard layout/*.py)
+	$(PYTHON_EXE) layout/draw.py $(BUILD)/gds $(TOPS)
+
+# ------------------------------------------------------------------------------
+# Views for integration
+# ------------------------------------------------------------------------------
+
+# LEF abstracts of the slice and the top, and the CDL that LVS matched
+ABSTRACTS := chukar_slice chukar
+LEF       := $(ABSTRACTS:%=$(BUILD)/lef/%.lef)
+CDL       := $(ABSTRACTS:%=$(BUILD)/cdl/%.cdl)
+
+views: $(LEF) $(CDL)
+
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds spice/%.spice layout/lef.py
+	$(PYTHON_EXE) layout/lef.py $< $* spice/$*.spice $@
+
+$(BUILD)/cdl/%.cdl: $(wildcard spice/*.spice) layout/cdl.py
+	python3 layout/cdl.py $* $@ $(wildcard spice/*.spice)
 
 # ------------------------------------------------------------------------------
 # Main job and tests

@@ -4,11 +4,10 @@ chukar calibrate: power-up calibration, residual offset and ripple shift
 * ------------------------------------------------------------------------------
 
 * bench/calibrate.py fills in the corner header and the cells, so that the
-* extracted blocks are the only definitions that reach ngspice.
+* flat extraction of the drawn top is the only chukar that reaches ngspice.
 .include @HEADER@
 xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out outb chukar
 
-.include @ROOT@/spice/chukar.spice
 .include @NETLIST@
 .include @ROOT@/bench/fixture.inc
 .include @ROOT@/bench/digital.inc

@@ -9,7 +9,6 @@ chukar calibrate sweep: model parameters of one die
 .include @HEADER@
 xdut vdd 0 inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out outb chukar
 
-.include @ROOT@/spice/chukar.spice
 .include @NETLIST@
 .include @ROOT@/bench/fixture.inc
 .include @ROOT@/bench/digital.inc

@@ -51,8 +51,8 @@ def ports(schematic, cell):
     raise BadInput(f"{schematic} has no .subckt {cell}")
 
 
-def shape_text(polygon, dbu, shift):
-    polygon = polygon.moved(shift).to_dtype(dbu)
+def shape_text(polygon, dbu):
+    polygon = polygon.to_dtype(dbu)
     if polygon.is_box():
         box = polygon.bbox()
         return f"RECT {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f} ;"
@@ -74,6 +74,7 @@ def abstract(gds, name, order):
         raise BadInput(f"{gds} holds no cell {name}")
     dbu = layout.dbu
     box = cell.bbox()
+    # shapes stay in the cell's own coordinates; ORIGIN places them
     shift = db.Vector(-box.left, -box.bottom)
 
     pins = {}
@@ -108,7 +109,7 @@ def abstract(gds, name, order):
         "",
         f"MACRO {name}",
         "  CLASS BLOCK ;",
-        f"  FOREIGN {name} {shift.x * dbu:.3f} {shift.y * dbu:.3f} ;",
+        f"  FOREIGN {name} 0 0 ;",
         f"  ORIGIN {shift.x * dbu:.3f} {shift.y * dbu:.3f} ;",
         f"  SIZE {box.width() * dbu:.3f} BY {box.height() * dbu:.3f} ;",
     ]
@@ -122,7 +123,7 @@ def abstract(gds, name, order):
                 continue
             lines.append(f"      LAYER {lef_name} ;")
             for polygon in pieces(pins[port][lef_name]):
-                lines.append("        " + shape_text(polygon, dbu, shift))
+                lines.append("        " + shape_text(polygon, dbu))
             taken[lef_name].insert(pins[port][lef_name])
         lines += ["    END", f"  END {port}"]
 
@@ -133,7 +134,7 @@ def abstract(gds, name, order):
             continue
         lines.append(f"    LAYER {lef_name} ;")
         for polygon in pieces(rest):
-            lines.append("      " + shape_text(polygon, dbu, shift))
+            lines.append("      " + shape_text(polygon, dbu))
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
