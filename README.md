@@ -31,7 +31,9 @@ The blocks are listed below.
 | dacref | `spice/dacref.spice`, `layout/dacref.py` | the trim DAC reference of 32 units with rbias, and the steering-supply divider with its 1.9 pF filter | drawn |
 | inswitch | `spice/inswitch.spice`, `layout/inswitch.py` | lvt transmission gates in two mirrored halves, inputs through while cal = 0, both to vcal while cal = 1 | drawn |
 | latch | `spice/latch.spice`, `layout/latch.py` | clock buffer, StrongARM with lvt inputs, buffered NAND SR latch | drawn |
-| chukar | `spice/chukar.spice` | top cell; its wires between blocks are still estimated capacitors until the slice is drawn as one cell | schematic |
+| chukar_slice | `spice/chukar_slice.spice`, `layout/top.py` | the column slice: input switches, preamp, latch and trim DAC stacked from the pixel side, 20 um wide | drawn |
+| chukar_tile | `spice/chukar_tile.spice`, `layout/top.py` | the reference tile: bias and trim DAC reference | drawn |
+| chukar | `spice/chukar.spice`, `layout/top.py` | top cell, one slice over one tile with the wires between blocks drawn; every row simulates its flat extraction | drawn |
 | chukar_cal | `rtl/chukar_cal.sv` | calibration sequencer, 83 cycles from reset release to done | RTL, routed on sky130_fd_sc_hd |
 | model | `model/chukar_model.sv` | real-number model of the comparator: offset, A'/A, step and code deviations, delay against overdrive, noise, supply shift | SystemVerilog |
 
@@ -148,7 +150,16 @@ One short klayout.db script a block (`layout/NAME.py`) draws it from layers into
 | trimdac | 20.0 x 320.4 um | 6408 um² | 886 fF |
 | dacref | 20.0 x 157.2 um | 3144 um² | 140 fF |
 | bias | 17.4 x 19.3 um | 336 um² | 35.1 fF |
-Stacked, the column blocks make a slice 423 um tall (8,406 um² of blocks) over a reference tile of dacref and bias 177 um tall (3,479 um²), 11,886 um² of blocks in all before the wires between them. The trim DAC alone is 320 um, over the 270 um of the budget (design failure note 27). The calibration logic is placed and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/`, run in CI as the flow bench) with 1464 um² of cells.
+`layout/top.py` stacks the blocks into the cells below, from the same block scripts, and every GDS holds its own blocks. The figures come from `signoff run signoff/top.toml`.
+
+| cell | size | area | wiring from extraction |
+|---|---|---|---|
+| chukar_slice | 20.0 x 445.3 um | 8,906 um² | 1,579 fF |
+| chukar_tile | 20.0 x 180.1 um | 3,602 um² | 278 fF |
+| chukar | 20.0 x 633.4 um | 12,668 um² | 1,869 fF |
+| chukar_array3 | 60.0 x 445.3 um | 26,716 um² | 4,688 fF |
+
+The slice carries inn, vcal, cal, clk, vdd, vss, vbn, vbc, ibdac, vbn_dac and steer as horizontal lines with pins at the same heights on both side edges, so that abutted slices join them, and three slices side by side pass DRC as chukar_array3. inp enters at the top edge, and trim0 to trim5, cal, out and outb leave at the bottom edge. In chukar the tile sits under the slice, and the trim, cal and output pins leave at the side edges through an 8 um band between them. auxp and auxn run between vss shields from the trim DAC to the preamp, crossing the latch's clock and logic tracks at right angles only, and out and outb run at the side edges behind vdd guards where they pass the aux filter capacitors. The trim DAC alone is 320 um, over the 270 um of the budget (design failure note 27). `make views` writes the LEF abstracts of the slice and the top (`build/lef`, from the GDS by `layout/lef.py`) and the CDL netlists that LVS matched (`build/cdl`, from the schematics by `layout/cdl.py`). The calibration logic is placed and routed by OpenROAD-flow-scripts on sky130_fd_sc_hd (`flow/`, run in CI as the flow bench) with 1464 um² of cells.
 
 The preamp's main pair is a two-row common-centroid array (ABBA over BAAB) with dummy fingers at the row ends, and the auxiliary pair sits beside it in the same orientation. The loads are interleaved res_high_po segments with dummies, and the two output capacitors are mirror images. The latch is a mirror image about its axis, with vss shield tracks beside both regeneration nodes and clk_buf beyond the outer shield. The trim DAC's units stand in seven rows of eleven with dummies at the row ends, each binary group centred on the array's centre, and its two dividers, filter capacitors and the shielded auxp/auxn pair mirror about the axis. The input switches are two mirrored halves. Every resistor is drawn as straight segments in series. Every NMOS sits in a p+ guard ring tied to vss and every PMOS in an n-well ringed by n+ tied to vdd, and every port is labelled on metal in the top cell.
 
