@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, cal_shift, calibrate, crossing, latch_term, need, probe_ran, supply, values  # noqa: E402
+from figures import BadRun, cal_shift, calibrate, column, crossing, latch_term, need, probe_ran, supply, values  # noqa: E402
 
 CODES = 64
 CENTRE = 31.25
@@ -245,7 +245,7 @@ def main():
     figures = calibrate(values(run_text), run_text, vdd)
     model_code, model_residual, model_cpu = run_model(folder, table)
 
-    # the found code held at both ends of the supply range
+    # the found code held at both ends of the supply range, then in column use
     (folder / "supply.sp").write_text(
         render(ROOT / "bench" / "calibrate_supply.sp", header_name, netlist_name, vcm, int(figures["code"])))
     check_cells(folder / "supply.sp", netlist)
@@ -257,7 +257,7 @@ def main():
     # the figures of the whole circuit alone, as a plain calibrate deck's post
     (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
 
-    figures |= supply(held) | {
+    figures |= supply(held) | column(held, figures["vth_mv"]) | {
         "cpu_s": sweep_cpu + run_cpu + model_cpu + supply_cpu,
         "sweep_cpu_s": sweep_cpu,
         "run_cpu_s": run_cpu,

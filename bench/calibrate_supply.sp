@@ -1,6 +1,6 @@
-chukar calibrate supply: threshold at both supply ends, code held
+chukar calibrate supply: threshold at both supply ends and in column use, code held
 * ------------------------------------------------------------------------------
-* calibrate_supply.sp    held-code threshold at 1.7 and 1.9 V
+* calibrate_supply.sp    held-code threshold at 1.7 V, 1.9 V and in column use
 * ------------------------------------------------------------------------------
 
 * bench/calibrate.py fills in the corner header, the cells and the code that
@@ -29,6 +29,26 @@ vgo_b      go_b         0            0
 abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 
 * ------------------------------------------------------------------------------
+* Column lines
+* ------------------------------------------------------------------------------
+
+* In a bank, inn is one ramp line that 64 columns kick together behind the
+* 1 kohm ramp source, so each column sees its kick through 64 kohm. inp has
+* a pixel line of its own. Both stay open (1e12 ohm, 0 F) until the column
+* bisection, so the supply bisections run on the plain fixture.
+* column_wait adds clock periods before that bisection, for a ramp line
+* whose average kick takes longer to settle.
+.param ramp_line = 64k
+.param column_wait = 0
+vramp_line     ramp_line_value   0  {ramp_line}
+vcolumn_wait   column_wait_value 0  {column_wait}
+vramp          ramp_source  0            {vcm}
+rramp          ramp_source  inn          1e12
+bpixel         pixel_source 0            v = {vcm} + v(vd)
+rpixel         pixel_source inp          1e12
+cpixel         inp          pixel_source 0
+
+* ------------------------------------------------------------------------------
 * Bisections
 * ------------------------------------------------------------------------------
 
@@ -37,6 +57,15 @@ abridge_go [go_a go_b] [go_a_d go_b_d] to_logic
 * in on a source, because a control section cannot read a .param.
 .control
 let code = @vheld[dc]
+let supply_own = @vsupply[dc]
+let ramp_line = @vramp_line[dc]
+let wait = @vcolumn_wait[dc]
+let go = 55n + 20n * wait
+let go_high = go + 0.1n
+let last_edge = go + 274.9n
+let quiet_from = go + 300n
+let read_at = go + 340n
+let stop = go + 345n
 let supply_low = 1.7
 let supply_high = 1.9
 let level = 0
@@ -44,7 +73,12 @@ let vth_low = 0
 let vth_high = 0
 let done_low = 0
 let done_high = 0
-save code_a probe_finished
+let vth_column = 0
+let done_column = 0
+let kick_column = 0
+let inn_column = 0
+let inp_column = 0
+save code_a probe_finished inn inp ramp_source pixel_source
 option klu
 
 let level = supply_low
@@ -86,6 +120,58 @@ echo "vth_supply_low = $&vth_low"
 echo "vth_supply_high = $&vth_high"
 echo "probe_done_low = $&done_low"
 echo "probe_done_high = $&done_high"
+
+* Column use at the corner's own supply. The whole bisection step goes on
+* the pixel source and the ramp source stays at vcm, so that no step has
+* to pass the ramp line. The pixel line's 2 pF returns to the pixel source:
+* the kick on inp still sees 10 kohm parallel 2 pF to a quiet node, as in
+* use, while a step reaches inp at once.
+*
+* Settling, checked on tt seed 1 with 64 kohm: inn kicks about 3.6 mV at
+* each clock edge, one way on the rising and the other on the falling edge
+* (7.4 mV pp), and recovers with about 2 ns, so it is back within 25 uV of
+* its level (0.235 mV below vcm, whatever the decision) before each rising
+* edge. inp takes about 93% of a step at once and the rest with about
+* 21 ns, the input capacitance through 10 kohm, so a decision sees a lag of
+* a few percent of the last steps. The threshold found (-0.098 mV) lay
+* within the 10 uV bracket (-0.110 to -0.100 mV) of a staircase of levels
+* held for three decisions each.
+let level = supply_own
+alter vsupply dc = level
+alter @vclock[pulse] = [ 0 $&level 10n 100p 100p 9.9n 20n ]
+alter @vgo_a[pwl] = [ 0 0 $&go 0 $&go_high $&level ]
+alter vtrim0 dc = level * (floor(code / 1) - 2 * floor(code / 2))
+alter vtrim1 dc = level * (floor(code / 2) - 2 * floor(code / 4))
+alter vtrim2 dc = level * (floor(code / 4) - 2 * floor(code / 8))
+alter vtrim3 dc = level * (floor(code / 8) - 2 * floor(code / 16))
+alter vtrim4 dc = level * (floor(code / 16) - 2 * floor(code / 32))
+alter vtrim5 dc = level * (floor(code / 32) - 2 * floor(code / 64))
+alter rinp = 1e12
+alter rinn = 1e12
+alter rpixel = 10k
+alter cpixel = 2p
+alter rramp = $&ramp_line
+tran 1n $&stop
+meas tran vth_third find v(code_a) at = $&read_at
+meas tran done_third find v(probe_finished) at = $&read_at
+meas tran kick_third pp v(inn) from = $&quiet_from to = $&stop
+meas tran inn_third find v(inn) at = $&last_edge
+meas tran inp_third find v(inp) at = $&last_edge
+meas tran ramp_third find v(ramp_source) at = $&last_edge
+meas tran pixel_third find v(pixel_source) at = $&last_edge
+let vth_column = vth_third
+let done_column = done_third
+let kick_column = kick_third
+let inn_column = inn_third - ramp_third
+let inp_column = inp_third - pixel_third
+
+echo "column_supply_v = $&level"
+echo "column_ramp_line = $&ramp_line"
+echo "vth_column = $&vth_column"
+echo "probe_done_column = $&done_column"
+echo "column_kick_pp = $&kick_column"
+echo "column_inn_settle = $&inn_column"
+echo "column_inp_settle = $&inp_column"
 rusage all
 .endc
 

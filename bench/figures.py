@@ -98,6 +98,28 @@ def supply(found):
     return {"supply_mv_per_v": abs(slope) * 1e3, "supply_slope_mv_per_v": slope * 1e3}
 
 
+def column(found, reference_mv=None):
+    """Held-code threshold in column use (inn on the ramp line, inp on the
+    pixel line), its magnitude, the ramp line's kick and, given the
+    threshold of the 1 kohm fixture, the move from it."""
+    if need(found, "probe_done_column") < 0.5:
+        raise BadRun("the bisection in column use had not finished")
+    if need(found, "column_ramp_line") <= 0:
+        raise BadRun("the ramp line has no resistance")
+    vth = need(found, "vth_column")
+    result = {
+        "column_residual_mv": abs(vth) * 1e3,
+        "column_vth_mv": vth * 1e3,
+        "column_kick_mv": need(found, "column_kick_pp") * 1e3,
+        "column_line_kohm": need(found, "column_ramp_line") * 1e-3,
+    }
+    if reference_mv is not None:
+        if not math.isfinite(reference_mv):
+            raise BadRun("the 1 kohm threshold is not a finite number")
+        result["column_shift_mv"] = result["column_vth_mv"] - reference_mv
+    return result
+
+
 def crossing(points):
     """The input at which the preamp split crosses zero upwards, by straight
     lines between sweep points, clamped to the ends of the sweep."""
@@ -209,7 +231,9 @@ def drift(found, text, vdd):
     return {"drift_uv_per_c": abs(hot - cold) / (85 - -20) * 1e6}
 
 
-BENCHES = {"calibrate": calibrate, "trim": trim, "function": function, "delay": delay, "noise": noise, "drift": drift}
+# column reads the held-code deck of the calibrate command, for reruns of it
+BENCHES = {"calibrate": calibrate, "trim": trim, "function": function, "delay": delay, "noise": noise, "drift": drift,
+           "column": lambda found, text, vdd: column(found)}
 
 
 # ------------------------------------------------------------------------------

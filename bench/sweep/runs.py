@@ -78,10 +78,10 @@ def run_errors(text, expected=()):
             if NGSPICE_ERROR.match(line) and not (expected and allowed.match(line))]
 
 
-def run_figures(folder, bench, names):
+def run_figures(folder, bench, names, log="run.log"):
     """Figures of one run folder, refused where its ngspice log holds an
     error, because signoff may still have run the post script on it."""
-    log = Path(folder) / "run.log"
+    log = Path(folder) / log
     try:
         errors = run_errors(log.read_text(errors="replace"), may_fail(bench))
     except OSError as error:
@@ -164,12 +164,19 @@ class Rerun:
     folder: Path
     seed: int | None = None
     params: dict = field(default_factory=dict)
+    deck: str = "run.sp"
+    figures: str | None = None
     wall_s: float = math.nan
     cpu_s: float = math.nan
 
     def __post_init__(self):
         self.template = Path(self.template).resolve()
         self.folder = Path(self.folder).resolve()
+        self.figures = self.figures or self.bench
+
+    @property
+    def log(self):
+        return Path(self.deck).stem + ".log"
 
 
 def init_folder(spiceinit, folder):
@@ -190,9 +197,9 @@ def prepare(rerun):
     that signoff put beside it, and the seed is changed there."""
     rerun.folder.mkdir(parents=True, exist_ok=True)
     for source in rerun.template.iterdir():
-        if source.is_file() and source.name != "run.sp" and not source.name.startswith(("run.log", "post.log")):
+        if source.is_file() and source.name != rerun.deck and not source.name.startswith((rerun.log, "post.log")):
             shutil.copy2(source, rerun.folder / source.name)
-    deck = (rerun.template / "run.sp").read_text()
+    deck = (rerun.template / rerun.deck).read_text()
     header = rerun.folder / HEADER
     if re.search(rf"^\.include {re.escape(HEADER)}\s*$", deck, re.M):
         text = edit_deck(header.read_text(), rerun.seed)
@@ -200,7 +207,7 @@ def prepare(rerun):
         deck = edit_deck(deck, None, rerun.params)
     else:
         deck = text = edit_deck(deck, rerun.seed, rerun.params)
-    (rerun.folder / "run.sp").write_text(deck)
+    (rerun.folder / rerun.deck).write_text(deck)
     return spice_number(deck_param(text, "vdd"))
 
 
@@ -218,20 +225,21 @@ def execute(rerun, init):
     # ngspice writes its notes to stderr unbuffered, so without line-buffered
     # stdout they land inside the value lines of the shared log.
     start = time.monotonic()
-    with open(rerun.folder / "run.log", "w") as log:
-        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=rerun.folder, env=environment,
+    with open(rerun.folder / rerun.log, "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", rerun.deck], cwd=rerun.folder, env=environment,
                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     rerun.wall_s = time.monotonic() - start
     rerun.cpu_s = usage.ru_utime + usage.ru_stime
+    log = rerun.folder / rerun.log
     if process.returncode != 0:
-        return f"{rerun.name}: ngspice exited {process.returncode}; see {rerun.folder / 'run.log'}"
-    errors = run_errors((rerun.folder / "run.log").read_text(errors="replace"), may_fail(rerun.bench))
+        return f"{rerun.name}: ngspice exited {process.returncode}; see {log}"
+    errors = run_errors(log.read_text(errors="replace"), may_fail(rerun.bench))
     if errors:
-        return f"{rerun.name}: {errors[0]}; see {rerun.folder / 'run.log'}"
+        return f"{rerun.name}: {errors[0]}; see {log}"
 
-    post = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), rerun.bench, str(rerun.folder / "run.log")],
+    post = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), rerun.figures, str(log)],
                           cwd=ROOT, env=dict(os.environ, SIGNOFF_VDD=repr(vdd)), capture_output=True, text=True)
     (rerun.folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:

@@ -133,6 +133,54 @@ def test_supply_refuses_missing_end():
         figures.supply(found)
 
 
+# ------------------------------------------------------------------------------
+# Column use
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, vth, shift", [("column_above.log", 0.3, 0.45), ("column_below.log", -0.3, -0.15)])
+def test_column_known_answer_both_signs(case, vth, shift):
+    result = figures.column(read(case)[0], -0.15)
+    assert result["column_residual_mv"] == pytest.approx(0.3, abs=1e-9)
+    assert result["column_vth_mv"] == pytest.approx(vth, abs=1e-9)
+    assert result["column_shift_mv"] == pytest.approx(shift, abs=1e-9)
+    assert result["column_kick_mv"] == pytest.approx(8.1, abs=1e-9)
+    assert result["column_line_kohm"] == pytest.approx(64.0, abs=1e-9)
+
+
+def test_column_without_reference_leaves_shift_out():
+    assert "column_shift_mv" not in figures.column(read("column_above.log")[0])
+
+
+@pytest.mark.parametrize("case", ["column_unfinished.log", "column_garbled.log", "column_no_line.log"])
+def test_column_refuses_broken_logs(case):
+    with pytest.raises(figures.BadRun):
+        figures.column(read(case)[0], -0.15)
+
+
+@pytest.mark.parametrize("name", ["vth_column", "probe_done_column", "column_kick_pp", "column_ramp_line"])
+def test_column_refuses_missing_value(name):
+    found = read("column_above.log")[0]
+    del found[name]
+    with pytest.raises(figures.BadRun):
+        figures.column(found)
+
+
+def test_column_refuses_garbled_reference():
+    with pytest.raises(figures.BadRun):
+        figures.column(read("column_above.log")[0], math.nan)
+
+
+def test_column_command_reads_a_rerun_log():
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), "column", str(CASES / "column_below.log")],
+                            env=dict(os.environ, SIGNOFF_VDD="1.8"), capture_output=True, text=True)
+    assert result.returncode == 0
+    printed = figures.values(result.stdout)
+    assert printed["column_residual_mv"] == pytest.approx(0.3) and printed["column_vth_mv"] == pytest.approx(-0.3)
+    broken = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), "column", str(CASES / "column_unfinished.log")],
+                            env=dict(os.environ, SIGNOFF_VDD="1.8"), capture_output=True, text=True)
+    assert broken.returncode == 1
+
+
 def test_crossing_interpolates_and_clamps():
     rising = [(-0.004, -0.0432), (-0.002, -0.0272), (0.0, -0.0112), (0.002, 0.0048), (0.004, 0.0208)]
     assert figures.crossing(rising) == pytest.approx(1.4e-3)
