@@ -144,7 +144,7 @@ seed-check: all
 # Recorded sweeps outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: ripple-phase crossings
+.PHONY: ripple-phase crossings column-impedance
 
 SWEEP_JOBS    ?= 6
 SWEEP_OPTIONS ?=
@@ -156,6 +156,10 @@ ripple-phase: all
 # trim, delay, function and calibrate at the range crossings
 crossings: all
 	python3 bench/sweep/crossings.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/crossings $(SWEEP_OPTIONS)
+
+# column-use residual of the worst tt die against the ramp line's impedance
+column-impedance: all
+	python3 bench/sweep/column_impedance.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/column_impedance $(SWEEP_OPTIONS)
 
 # event swings of the symmetry bench from one schematic run at tt (committed)
 symmetry-swings: all

@@ -133,8 +133,8 @@ echo "probe_done_high = $&done_high"
 * its level (0.235 mV below vcm, whatever the decision) before each rising
 * edge. inp takes about 93% of a step at once and the rest with about
 * 21 ns, the input capacitance through 10 kohm, so a decision sees a lag of
-* a few percent of the last steps. The threshold found (-0.098 mV) lay
-* within the 10 uV bracket (-0.110 to -0.100 mV) of a staircase of levels
+* a few percent of the last steps. The threshold found (-0.098 mV) was
+* 2 uV above the bracket (-0.110 to -0.100 mV) of a staircase of 10 uV levels
 * held for three decisions each.
 let level = supply_own
 alter vsupply dc = level

@@ -166,3 +166,20 @@ def test_failed_or_silent_runs_fail_loudly(tmp_path):
         runs.run_all(jobs, init, 2)
     for name in ("template_broken", "template_silent", "template_absent"):
         assert name in str(failure.value)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is a tool of the machine image")
+def test_rerun_of_another_deck_keeps_its_own_log(tmp_path):
+    init = runs.init_folder(None, tmp_path / "spice")
+    job = runs.Rerun("held", "calibrate", CASES / "template_held", tmp_path / "held", 3,
+                     {"held_code": 41, "ramp_line": "256000"}, deck="supply.sp", figures="column")
+    runs.run_all([job], init, 1)
+    assert job.log == "supply.log" and not (job.folder / "run.log").exists()
+    assert ".option seed=3" in (job.folder / "header.spice").read_text()
+    log = (job.folder / "supply.log").read_text()
+    assert "supply_held_code = 41" in log and "threads = 1\n" in log
+    figures = runs.read_figures(job.folder / "post.log", ["column_residual_mv", "column_vth_mv", "column_line_kohm"])
+    assert figures == {"column_residual_mv": pytest.approx(0.12), "column_vth_mv": pytest.approx(-0.12),
+                       "column_line_kohm": pytest.approx(256.0)}
+    assert runs.run_figures(job.folder, "calibrate", ["column_kick_mv"], log="supply.log") == {
+        "column_kick_mv": pytest.approx(7.4)}
