@@ -127,15 +127,17 @@ echo "probe_done_high = $&done_high"
 * the kick on inp still sees 10 kohm parallel 2 pF to a quiet node, as in
 * use, while a step reaches inp at once.
 *
-* Settling, checked on tt seed 1 with 64 kohm: inn kicks about 3.6 mV at
-* each clock edge, one way on the rising and the other on the falling edge
-* (7.4 mV pp), and recovers with about 2 ns, so it is back within 25 uV of
-* its level (0.235 mV below vcm, whatever the decision) before each rising
-* edge. inp takes about 93% of a step at once and the rest with about
+* Settling, checked from waveforms of seed 1 at each corner with 64 kohm:
+* inn kicks 2.7 to 5.3 mV at each clock edge, one way on the rising and
+* the other on the falling edge (5.4 to 10.7 mV pp), and recovers with
+* 1.5 to 2.3 ns. Before each rising edge it lies within 10 uV (ff_hot),
+* 45 uV (tt) and 65 uV (ss_cold) of the level that it would settle to, the
+* same at every decision, so that rest belongs to the threshold in column
+* use. inp takes about 93% of a step at once and the rest with about
 * 21 ns, the input capacitance through 10 kohm, so a decision sees a lag of
-* a few percent of the last steps. The threshold found (-0.098 mV) was
-* 2 uV above the bracket (-0.110 to -0.100 mV) of a staircase of 10 uV levels
-* held for three decisions each.
+* a few percent of the last steps. At tt the threshold found (-0.098 mV)
+* was 2 uV above the bracket (-0.110 to -0.100 mV) of a staircase of 10 uV
+* levels held for three decisions each.
 let level = supply_own
 alter vsupply dc = level
 alter @vclock[pulse] = [ 0 $&level 10n 100p 100p 9.9n 20n ]
