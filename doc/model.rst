@@ -33,6 +33,43 @@ checks that two instances with different seeds never draw the same value in
 20 draws and that two with the same seed draw the same sequence. The model carries
 no memory of earlier decisions (section 6).
 
+The ports are those of the chukar cell in its order, so that the model takes
+the cell's place in an integrator's testbench. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Port
+     - Type
+     - Use in the model
+   * - vdd, vss
+     - real, V
+     - the supply is vdd - vss, inside 1.7 to 1.9 V
+   * - inp, inn
+     - real, V
+     - the differential input, read at each rising clock edge
+   * - vcal
+     - real, V
+     - the level that both inputs sit on while cal is high
+   * - ibias
+     - real, A
+     - the bias current drawn by the pin, inside 4.5 to 5.5 uA
+   * - clk, cal, trim0 to trim5
+     - logic
+     - as on the cell, trim5 the most significant bit
+   * - out, outb
+     - logic
+     - the decision and its complement
+
+A decision is unknown (x on out and outb) when a control input is unknown,
+when the supply lies outside its range or when ibias lies outside its range,
+because the parameters are fitted only there. ``tests/model`` checks that the
+port list equals that of ``spice/chukar.spice`` and places the model by
+position in a testbench (``tests/cases/model/pins_tb.sv``) that reads both
+sides of the threshold, trim0 and trim5 apart, a supply lifted off ground,
+each range, and the inputs ignored while cal is high.
+
 2 Parameters
 ============
 

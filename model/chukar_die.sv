@@ -19,14 +19,28 @@ module chukar_die #(
     output logic       done
 );
 
+    // bench ground, calibration level and bias current
+    localparam real VSS   = 0.0;
+    localparam real VCAL  = 0.9;
+    localparam real IBIAS = 5.0e-6;
+
     chukar_model #(.SEED(SEED)) model (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim),
-        .cal  (cal),
-        .out  (dec)
+        .vdd   (vdd),
+        .vss   (VSS),
+        .inp   (inp),
+        .inn   (inn),
+        .vcal  (VCAL),
+        .ibias (IBIAS),
+        .clk   (clk),
+        .trim0 (trim[0]),
+        .trim1 (trim[1]),
+        .trim2 (trim[2]),
+        .trim3 (trim[3]),
+        .trim4 (trim[4]),
+        .trim5 (trim[5]),
+        .cal   (cal),
+        .out   (dec),
+        .outb  ()
     );
 
     chukar_cal #(.VOTES(VOTES)) sequencer (

@@ -4,16 +4,27 @@
 
 `timescale 1ns / 1ps
 
+// The ports are those of the chukar cell, in its order. Voltages are real
+// volts and ibias is the real current in amperes drawn by the pin.
 module chukar_model #(
     parameter int SEED = 1
 ) (
-    input  logic       clk,
+    input  real        vdd,
+    input  real        vss,
     input  real        inp,
     input  real        inn,
-    input  real        vdd,
-    input  logic [5:0] trim,
+    input  real        vcal,
+    input  real        ibias,
+    input  logic       clk,
+    input  logic       trim0,
+    input  logic       trim1,
+    input  logic       trim2,
+    input  logic       trim3,
+    input  logic       trim4,
+    input  logic       trim5,
     input  logic       cal,
-    output logic       out
+    output logic       out,
+    output logic       outb
 );
 
     // -------------------------------------------------------------------------
@@ -36,6 +47,10 @@ module chukar_model #(
     real supply_odd      = 5.4e-3;    // V a volt of supply, odd decisions
     real supply_even     = 7.0e-3;    // V a volt of supply, even decisions
     real vdd_nominal     = 1.8;       // V
+    real supply_min      = 1.7;       // V, vdd - vss
+    real supply_max      = 1.9;       // V
+    real bias_min        = 4.5e-6;    // A, ibias
+    real bias_max        = 5.5e-6;    // A
     int  seed            = SEED;      // noise draws, one sequence per instance
 
     real code_centre     = 31.25;     // aux currents balance here in operation
@@ -116,6 +131,10 @@ module chukar_model #(
             else if (name == "supply_odd")   supply_odd   = value;
             else if (name == "supply_even")  supply_even  = value;
             else if (name == "vdd_nominal")  vdd_nominal  = value;
+            else if (name == "supply_min")   supply_min   = value;
+            else if (name == "supply_max")   supply_max   = value;
+            else if (name == "bias_min")     bias_min     = value;
+            else if (name == "bias_max")     bias_max     = value;
             else
                 $fatal(1, "chukar_model: %s: no parameter %s", path, name);
         end
@@ -130,25 +149,36 @@ module chukar_model #(
     // Decisions
     // -------------------------------------------------------------------------
 
-    // The inputs sit on the calibration level while cal is high. The SR latch
-    // holds each decision until the next one has resolved.
-    int  decisions = 0;
-    real last_threshold;
-    real last_overdrive;
+    // Both inputs sit on vcal while cal is high. The SR latch
+    // holds each decision until the next one has resolved. The parameters
+    // hold only inside the supply range and about the 5 uA bench bias, so a
+    // decision outside them, or on an unknown control, is unknown.
+    int         decisions = 0;
+    real        last_threshold;
+    real        last_overdrive;
+    logic [5:0] trim;
+
+    assign trim = {trim5, trim4, trim3, trim2, trim1, trim0};
+    assign outb = ~out;
 
     initial out = 1'b0;
+
+    function automatic bit in_range();
+        return vdd - vss >= supply_min - 1e-9 && vdd - vss <= supply_max + 1e-9
+            && ibias >= bias_min && ibias <= bias_max;
+    endfunction
 
     always @(posedge clk) begin : decide
         real differential;
         real shift;
 
-        if ($isunknown(trim) || $isunknown(cal)) begin
+        if ($isunknown(trim) || $isunknown(cal) || !in_range()) begin
             out <= #(delay_t0) 1'bx;
             disable decide;
         end
 
         differential   = cal ? 0.0 : inp - inn;
-        shift          = (decisions % 2 ? supply_odd : supply_even) * (vdd - vdd_nominal);
+        shift          = (decisions % 2 ? supply_odd : supply_even) * (vdd - vss - vdd_nominal);
         last_threshold = threshold(trim, cal) + shift;
         last_overdrive = differential - last_threshold + noise();
         decisions      = decisions + 1;

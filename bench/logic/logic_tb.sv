@@ -58,13 +58,22 @@ module logic_tb;
     assign dec = scripted ? script_dec : model_out;
 
     chukar_model model (
-        .clk  (clk),
-        .inp  (inp),
-        .inn  (inn),
-        .vdd  (vdd),
-        .trim (trim),
-        .cal  (cal),
-        .out  (model_out)
+        .vdd   (vdd),
+        .vss   (0.0),
+        .inp   (inp),
+        .inn   (inn),
+        .vcal  (0.9),
+        .ibias (5.0e-6),
+        .clk   (clk),
+        .trim0 (trim[0]),
+        .trim1 (trim[1]),
+        .trim2 (trim[2]),
+        .trim3 (trim[3]),
+        .trim4 (trim[4]),
+        .trim5 (trim[5]),
+        .cal   (cal),
+        .out   (model_out),
+        .outb  ()
     );
 
     chukar_cal dut (

@@ -123,3 +123,37 @@ def test_each_model_instance_draws_its_own_noise(tmp_path):
     assert int(found["draws_differ"]) == 20
     assert int(found["draws_same"]) == 20
 
+
+
+# ------------------------------------------------------------------------------
+# Pins of the cell
+# ------------------------------------------------------------------------------
+
+def subckt_ports(path, name):
+    text = Path(path).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise AssertionError(f"{path} defines no {name}")
+
+
+def model_ports(path):
+    text = Path(path).read_text()
+    header = text[text.index("module chukar_model"):text.index(");")]
+    return [line.split()[-1].rstrip(",") for line in header.splitlines()
+            if line.split()[:1] in (["input"], ["output"])]
+
+
+def test_model_ports_are_the_cells():
+    assert model_ports(ROOT / "model" / "chukar_model.sv") == subckt_ports(ROOT / "spice" / "chukar.spice", "chukar")
+
+
+def test_model_in_the_cells_place(tmp_path):
+    sources = [ROOT / "model" / "chukar_model.sv", CASES / "pins_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "pins_tb", "-o", str(tmp_path / "tb.vvp"), *map(str, sources)],
+                   check=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
+    found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    assert found == {"above": "10", "below": "01", "code1": "10", "code32": "01", "lifted": "10",
+                     "low_supply": "xx", "no_bias": "xx", "calibrating": "01", "unknown_trim": "xx"}

@@ -10,9 +10,9 @@ module noise_seed_tb;
     logic [5:0] trim = 6'd32;
     logic       out_first, out_second, out_third;
 
-    chukar_model #(.SEED(11)) first  (.clk(clk), .inp(0.9), .inn(0.9), .vdd(1.8), .trim(trim), .cal(1'b0), .out(out_first));
-    chukar_model #(.SEED(12)) second (.clk(clk), .inp(0.9), .inn(0.9), .vdd(1.8), .trim(trim), .cal(1'b0), .out(out_second));
-    chukar_model #(.SEED(11)) third  (.clk(clk), .inp(0.9), .inn(0.9), .vdd(1.8), .trim(trim), .cal(1'b0), .out(out_third));
+    chukar_model #(.SEED(11)) first  (.vdd(1.8), .vss(0.0), .inp(0.9), .inn(0.9), .vcal(0.9), .ibias(5e-6), .clk(clk), .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .trim5(trim[5]), .cal(1'b0), .out(out_first), .outb());
+    chukar_model #(.SEED(12)) second (.vdd(1.8), .vss(0.0), .inp(0.9), .inn(0.9), .vcal(0.9), .ibias(5e-6), .clk(clk), .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .trim5(trim[5]), .cal(1'b0), .out(out_second), .outb());
+    chukar_model #(.SEED(11)) third  (.vdd(1.8), .vss(0.0), .inp(0.9), .inn(0.9), .vcal(0.9), .ibias(5e-6), .clk(clk), .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]), .trim5(trim[5]), .cal(1'b0), .out(out_third), .outb());
 
     initial begin
         int  differ, same;
