@@ -30,6 +30,15 @@ def test_leaf_schematic_ahead_of_netlist_fails():
         calibrate.check_cells(CASES / "deck_twice.sp", CASES / "cells.spice")
 
 
+def test_listed_top_from_the_netlist_alone():
+    assert calibrate.check_cells(CASES / "deck_flat_clean.sp", CASES / "cells_flat.spice") == ["top", "preamp"]
+
+
+def test_top_schematic_beside_its_flat_extraction_fails():
+    with pytest.raises(BadRun, match="top is defined 2 times"):
+        calibrate.check_cells(CASES / "deck_flat_twice.sp", CASES / "cells_flat.spice")
+
+
 def test_deck_without_netlist_fails():
     with pytest.raises(BadRun, match="does not include"):
         calibrate.check_cells(CASES / "deck_no_netlist.sp", CASES / "cells.spice")
