@@ -342,3 +342,15 @@ left when the flip levels were taken as voltages less the threshold. The
 post now turns each level into whole staircase units from the threshold and
 requires odd units, so a comparator without memory gives exactly zero and a
 level off the staircase fails the run.
+
+32 Abutted trim DAC guard rings
+===============================
+
+The first drawing of the three-slice array failed DRC on difftap.3 (KLayout)
+and diff/tap.3 (Magic), the 0.27 um spacing of diffusion and tap. Each trim
+DAC guard ring ran to 0.125 um from its slice's side edge, so the rings of
+two abutted slices stood 0.25 um apart, although the slice alone was clean.
+The rings now run 0.135 um from the edge, and the array is clean. Putting
+the old ring position back in a scratch copy and running
+``signoff run signoff/top.toml --only drc`` gave the same failures on
+chukar_array3 alone.
