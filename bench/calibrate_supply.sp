@@ -62,6 +62,7 @@ let wait = @vcolumn_wait[dc]
 let go = 55n + 20n * wait
 let go_high = go + 0.1n
 let last_edge = go + 274.9n
+let edge_before = last_edge - 20n
 let quiet_from = go + 300n
 let read_at = go + 340n
 let stop = go + 345n
@@ -76,6 +77,7 @@ let vth_column = 0
 let done_column = 0
 let kick_column = 0
 let inn_column = 0
+let inn_previous = 0
 let inp_column = 0
 save code_a probe_finished inn inp ramp_source pixel_source
 option klu
@@ -137,6 +139,11 @@ echo "probe_done_high = $&done_high"
 * a few percent of the last steps. At tt the threshold found (-0.098 mV)
 * was 2 uV above the bracket (-0.110 to -0.100 mV) of a staircase of 10 uV
 * levels held for three decisions each.
+*
+* inn is read at the last two rising edges. On a line too slow to recover
+* within a clock, inn still carries the kicks of the last decisions and
+* moves between them, and the bisection then follows its own decisions
+* instead of a threshold.
 let level = supply_own
 alter vsupply dc = level
 alter @vclock[pulse] = [ 0 $&level 10n 100p 100p 9.9n 20n ]
@@ -157,6 +164,7 @@ meas tran vth_third find v(code_a) at = $&read_at
 meas tran done_third find v(probe_finished) at = $&read_at
 meas tran kick_third pp v(inn) from = $&quiet_from to = $&stop
 meas tran inn_third find v(inn) at = $&last_edge
+meas tran inn_before find v(inn) at = $&edge_before
 meas tran inp_third find v(inp) at = $&last_edge
 meas tran ramp_third find v(ramp_source) at = $&last_edge
 meas tran pixel_third find v(pixel_source) at = $&last_edge
@@ -164,6 +172,7 @@ let vth_column = vth_third
 let done_column = done_third
 let kick_column = kick_third
 let inn_column = inn_third - ramp_third
+let inn_previous = inn_before - ramp_third
 let inp_column = inp_third - pixel_third
 
 echo "column_supply_v = $&level"
@@ -172,6 +181,7 @@ echo "vth_column = $&vth_column"
 echo "probe_done_column = $&done_column"
 echo "column_kick_pp = $&kick_column"
 echo "column_inn_settle = $&inn_column"
+echo "column_inn_before = $&inn_previous"
 echo "column_inp_settle = $&inp_column"
 rusage all
 .endc

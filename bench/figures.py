@@ -19,6 +19,10 @@ SEEDED_CODES = (0, 31, 32, 63)
 CLOCK = 20e-9
 RAMP_UNIT = 31.25e-6
 
+# Largest move of inn between the last two decisions of the column bisection
+# for which its result is still a threshold, the fine step of the ramp bench.
+WANDER_MV = 0.0625
+
 
 class BadRun(Exception):
     pass
@@ -101,10 +105,20 @@ def supply(found):
     return {"supply_mv_per_v": abs(slope) * 1e3, "supply_slope_mv_per_v": slope * 1e3}
 
 
+class Unsettled(BadRun):
+    """A column bisection on a ramp line that had not recovered from the
+    last decisions' kicks, with the figures that it printed."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 def column(found, reference_mv=None):
     """Held-code threshold in column use (inn on the ramp line, inp on the
-    pixel line), its magnitude, the ramp line's kick and, given the
-    threshold of the 1 kohm fixture, the move from it."""
+    pixel line), its magnitude, the ramp line's kick, the move of inn
+    between the last two decisions and, given the threshold of the 1 kohm
+    fixture, the move from it."""
     if need(found, "probe_done_column") < 0.5:
         raise BadRun("the bisection in column use had not finished")
     if need(found, "column_ramp_line") <= 0:
@@ -115,11 +129,15 @@ def column(found, reference_mv=None):
         "column_vth_mv": vth * 1e3,
         "column_kick_mv": need(found, "column_kick_pp") * 1e3,
         "column_line_kohm": need(found, "column_ramp_line") * 1e-3,
+        "column_wander_mv": abs(need(found, "column_inn_settle") - need(found, "column_inn_before")) * 1e3,
     }
     if reference_mv is not None:
         if not math.isfinite(reference_mv):
             raise BadRun("the 1 kohm threshold is not a finite number")
         result["column_shift_mv"] = result["column_vth_mv"] - reference_mv
+    if result["column_wander_mv"] > WANDER_MV:
+        raise Unsettled(f"inn moved {result['column_wander_mv']:.4f} mV between the last two decisions, over "
+                        f"{WANDER_MV} mV, so the column bisection found no threshold", result)
     return result
 
 

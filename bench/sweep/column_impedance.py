@@ -14,7 +14,7 @@ from runs import (ROOT, Rerun, SweepError, fresh_folder, init_folder, run_all, r
 
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, column, values  # noqa: E402
+from figures import BadRun, Unsettled, column, values  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "chukar.toml"
 FIGURE = "calibrate.column_residual_mv"
@@ -64,11 +64,13 @@ def kohm_text(line):
 
 
 def table(rows):
-    lines_out = [f"{'ramp line':>12} {'wait':>5} {'vth_mv':>8} {'residual_mv':>11} {'shift_mv':>8} {'kick_mv':>7}  met"]
+    lines_out = [f"{'ramp line':>12} {'wait':>5} {'vth_mv':>8} {'residual_mv':>11} {'shift_mv':>8} {'kick_mv':>7} "
+                 f"{'wander_mv':>9}  settled  met"]
     for row in rows:
         lines_out.append(f"{kohm_text(row['line_ohm']):>12} {row['wait']:>5} {row['column_vth_mv']:>8.4f} "
                          f"{row['column_residual_mv']:>11.4f} {row['column_shift_mv']:>8.4f} "
-                         f"{row['column_kick_mv']:>7.2f}  {'yes' if row['met'] else 'no'}")
+                         f"{row['column_kick_mv']:>7.2f} {row['column_wander_mv']:>9.4f}  "
+                         f"{'yes' if row['settled'] else 'no':<7}  {'yes' if row['met'] else 'no'}")
     return lines_out
 
 
@@ -117,14 +119,21 @@ def main(argv):
                       deck="supply.sp", figures="column")
         run_all([rerun], init, 1)
         reruns.append(rerun)
+        settled = True
         try:
             held = values((rerun.folder / rerun.log).read_text(errors="replace"))
             figures = column(held, found["vth_mv"])
+        except Unsettled as error:
+            print(f"{name}: {error}", flush=True)
+            figures, settled = error.figures, False
         except (OSError, BadRun) as error:
             raise SweepError(f"{name}: {error}") from None
         if int(held.get("supply_held_code", -1)) != code:
             raise SweepError(f"{name}: the deck held another code than {code}")
-        rows.append({"line_ohm": line, "wait": wait, **figures, "met": meets(figures["column_residual_mv"], row)})
+
+        # a bisection that followed its own decisions is no threshold
+        rows.append({"line_ohm": line, "wait": wait, **figures, "settled": settled,
+                     "met": settled and meets(figures["column_residual_mv"], row)})
         if not rows[-1]["met"]:
             break
 
@@ -132,7 +141,8 @@ def main(argv):
     print("\n".join(table(rows)))
     with open(out / "column_impedance.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, ["line_ohm", "wait", "column_vth_mv", "column_residual_mv", "column_shift_mv",
-                                         "column_kick_mv", "met"], extrasaction="ignore")
+                                         "column_kick_mv", "column_wander_mv", "settled", "met"],
+                                extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
     for line in timing_lines(reruns):
@@ -144,7 +154,8 @@ def main(argv):
     elif rows[-1]["met"]:
         print(f"every step held the residual within {limit}, up to {kohm_text(held)}, the sweep's last")
     else:
-        print(f"largest ramp-line impedance a column that holds the residual within {limit}: {kohm_text(held)}")
+        print(f"largest ramp-line impedance a column that holds the residual within {limit}, on a settled "
+              f"line: {kohm_text(held)}")
     return 0
 
 

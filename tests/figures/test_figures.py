@@ -292,6 +292,7 @@ def test_column_known_answer_both_signs(case, vth, shift):
     assert result["column_shift_mv"] == pytest.approx(shift, abs=1e-9)
     assert result["column_kick_mv"] == pytest.approx(8.1, abs=1e-9)
     assert result["column_line_kohm"] == pytest.approx(64.0, abs=1e-9)
+    assert result["column_wander_mv"] == pytest.approx(0.02, abs=1e-9)
 
 
 def test_column_without_reference_leaves_shift_out():
@@ -304,12 +305,20 @@ def test_column_refuses_broken_logs(case):
         figures.column(read(case)[0], -0.15)
 
 
-@pytest.mark.parametrize("name", ["vth_column", "probe_done_column", "column_kick_pp", "column_ramp_line"])
+@pytest.mark.parametrize("name", ["vth_column", "probe_done_column", "column_kick_pp", "column_ramp_line",
+                                  "column_inn_settle", "column_inn_before"])
 def test_column_refuses_missing_value(name):
     found = read("column_above.log")[0]
     del found[name]
     with pytest.raises(figures.BadRun):
         figures.column(found)
+
+
+def test_column_on_an_unsettled_line_is_no_threshold():
+    with pytest.raises(figures.Unsettled, match="0.1000 mV") as caught:
+        figures.column(read("column_unsettled.log")[0], -0.15)
+    assert caught.value.figures["column_residual_mv"] == pytest.approx(0.3, abs=1e-9)
+    assert caught.value.figures["column_wander_mv"] == pytest.approx(0.1, abs=1e-9)
 
 
 def test_column_refuses_garbled_reference():

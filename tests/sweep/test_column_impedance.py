@@ -40,3 +40,15 @@ def test_largest_held_is_the_step_before_the_first_miss():
     assert column_impedance.largest_held(rows(True, False, True)) == 64e3
     assert column_impedance.largest_held(rows(False)) is None
     assert column_impedance.largest_held(rows(True, True)) == 256e3
+
+
+def figures_row(line, settled, met):
+    return {"line_ohm": line, "wait": 0, "column_vth_mv": -0.1, "column_residual_mv": 0.1, "column_shift_mv": 0.05,
+            "column_kick_mv": 7.4, "column_wander_mv": 0.01 if settled else 0.4, "settled": settled, "met": met}
+
+
+def test_table_marks_an_unsettled_line():
+    printed = column_impedance.table([figures_row(64e3, True, True), figures_row(256e3, False, False)])
+    assert printed[1].split()[-2:] == ["yes", "yes"]
+    assert printed[2].split()[-2:] == ["no", "no"]
+    assert printed[2].split()[-3] == "0.4000"

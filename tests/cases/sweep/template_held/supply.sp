@@ -17,6 +17,8 @@ echo column_ramp_line = $&line
 echo vth_column = -0.00012
 echo probe_done_column = 1
 echo column_kick_pp = 0.0074
+echo column_inn_settle = -0.00021
+echo column_inn_before = -0.00022
 rusage all
 .endc
 .end
