@@ -16,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, cal_shift, calibrate, column, crossing, latch_term, need, probe_ran, supply, values  # noqa: E402
+from figures import (BadRun, CLOCK, COLUMN_UNITS, RAMP_UNIT, cal_shift, calibrate, column, crossing,  # noqa: E402
+                     latch_term, need, probe_ran, supply, values)
 
 CODES = 64
 CENTRE = 31.25
@@ -33,7 +34,25 @@ MODEL_SOURCES = ["model/chukar_model.sv", "rtl/chukar_cal.sv", "model/chukar_die
 # Decks
 # ------------------------------------------------------------------------------
 
-def render(template, header, netlist, vcm=None, code=None):
+def stair_centre(vth):
+    """The 1 kohm threshold rounded to an even number of staircase units,
+    so that every column level lies on an odd number of units."""
+    return 2 * round(vth / (2 * RAMP_UNIT)) * RAMP_UNIT
+
+
+def stair_points(edge=0.1e-9):
+    """PWL pairs of the column staircase from its start, one level a clock,
+    flat before the first level and after the last."""
+    points = [(-1.0, COLUMN_UNITS[0])]
+    for index, unit in enumerate(COLUMN_UNITS):
+        if index:
+            points.append((index * CLOCK + edge, unit))
+        points.append(((index + 1) * CLOCK, unit))
+    points.append((1.0, COLUMN_UNITS[-1]))
+    return ", ".join(f"{time:.4g}, {unit * RAMP_UNIT:.6g}" for time, unit in points)
+
+
+def render(template, header, netlist, vcm=None, code=None, centre=None):
     """A template deck with the corner header and the cells filled in, and
     the bench's own include files written in place with the project's root,
     which d_cosim paths need and ngspice does not expand."""
@@ -53,7 +72,12 @@ def render(template, header, netlist, vcm=None, code=None):
 
     text = re.sub(rf"^\.include ({re.escape(bench)}\S+)$", inline, text, flags=re.M)
     text = text.replace("$ROOT", str(ROOT))
-    for name, value in (("vcm", vcm), ("held_code", code)):
+    if centre is not None:
+        for marker, value in (("@STAIR@", stair_points()), ("@LEVELS@", str(len(COLUMN_UNITS)))):
+            if text.count(marker) != 1:
+                raise BadRun(f"{template} has {text.count(marker)} {marker} markers, not one")
+            text = text.replace(marker, value)
+    for name, value in (("vcm", vcm), ("held_code", code), ("stair_centre", centre)):
         if value is None:
             continue
         text, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", text, flags=re.M)
@@ -247,7 +271,8 @@ def main():
 
     # the found code held at both ends of the supply range, then in column use
     (folder / "supply.sp").write_text(
-        render(ROOT / "bench" / "calibrate_supply.sp", header_name, netlist_name, vcm, int(figures["code"])))
+        render(ROOT / "bench" / "calibrate_supply.sp", header_name, netlist_name, vcm, int(figures["code"]),
+               f"{stair_centre(figures['vth_mv'] * 1e-3):.6g}"))
     check_cells(folder / "supply.sp", netlist)
     supply_text, supply_cpu = ngspice(folder, "supply.sp", "supply.log", cells)
     held = values(supply_text)

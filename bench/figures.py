@@ -19,12 +19,17 @@ SEEDED_CODES = (0, 31, 32, 63)
 CLOCK = 20e-9
 RAMP_UNIT = 31.25e-6
 
-# Largest move of inn between the last two decisions of the column bisection
-# for which its result is still a threshold, the fine step of the ramp bench.
-WANDER_MV = 0.0625
+# Column staircase in 31.25 uV units about its centre: 0.25 mV a level out
+# to 2 mV, 0.0625 mV within 0.5 mV, up and back down
+COLUMN_RISING = [*range(-63, -15, 8), *range(-15, 16, 2), *range(23, 64, 8)]
+COLUMN_UNITS = COLUMN_RISING + COLUMN_RISING[-2::-1]
 
 
 class BadRun(Exception):
+    pass
+
+
+class NoFlip(BadRun):
     pass
 
 
@@ -105,39 +110,36 @@ def supply(found):
     return {"supply_mv_per_v": abs(slope) * 1e3, "supply_slope_mv_per_v": slope * 1e3}
 
 
-class Unsettled(BadRun):
-    """A column bisection on a ramp line that had not recovered from the
-    last decisions' kicks, with the figures that it printed."""
-
-    def __init__(self, message, figures):
-        super().__init__(message)
-        self.figures = figures
-
-
 def column(found, reference_mv=None):
-    """Held-code threshold in column use (inn on the ramp line, inp on the
-    pixel line), its magnitude, the ramp line's kick, the move of inn
-    between the last two decisions and, given the threshold of the 1 kohm
-    fixture, the move from it."""
-    if need(found, "probe_done_column") < 0.5:
-        raise BadRun("the bisection in column use had not finished")
+    """Flip levels of the column staircase up and down (inn on the ramp
+    line, inp on the pixel line), the larger magnitude as the residual in
+    column use, the difference as its hysteresis, the ramp line's kick and,
+    given the threshold of the 1 kohm fixture, the move of the mean from it."""
     if need(found, "column_ramp_line") <= 0:
         raise BadRun("the ramp line has no resistance")
-    vth = need(found, "vth_column")
+    vdd = need(found, "column_supply_v")
+    if need(found, "column_levels") != len(COLUMN_UNITS):
+        raise BadRun(f"the column staircase has {found['column_levels']:g} levels, not {len(COLUMN_UNITS)}")
+    units, decisions = staircase(found, vdd, 0.0, "column_")
+    if len(units) != len(COLUMN_UNITS) or any(unit - units[0] != planned - COLUMN_UNITS[0]
+                                               for unit, planned in zip(units, COLUMN_UNITS)):
+        raise BadRun("the column levels are not the planned staircase")
+    peak = len(COLUMN_RISING) - 1
+    up = flip_level(units[:peak + 1], decisions[:peak + 1], False) * RAMP_UNIT * 1e3
+    down = flip_level(units[peak:], decisions[peak:], True) * RAMP_UNIT * 1e3
     result = {
-        "column_residual_mv": abs(vth) * 1e3,
-        "column_vth_mv": vth * 1e3,
+        "column_residual_mv": worst_magnitude(up, down),
+        "column_vth_mv": up if abs(up) >= abs(down) else down,
+        "column_up_mv": up,
+        "column_down_mv": down,
+        "column_hysteresis_mv": abs(up - down),
         "column_kick_mv": need(found, "column_kick_pp") * 1e3,
         "column_line_kohm": need(found, "column_ramp_line") * 1e-3,
-        "column_wander_mv": abs(need(found, "column_inn_settle") - need(found, "column_inn_before")) * 1e3,
     }
     if reference_mv is not None:
         if not math.isfinite(reference_mv):
             raise BadRun("the 1 kohm threshold is not a finite number")
-        result["column_shift_mv"] = result["column_vth_mv"] - reference_mv
-    if result["column_wander_mv"] > WANDER_MV:
-        raise Unsettled(f"inn moved {result['column_wander_mv']:.4f} mV between the last two decisions, over "
-                        f"{WANDER_MV} mV, so the column bisection found no threshold", result)
+        result["column_shift_mv"] = (up + down) / 2 - reference_mv
     return result
 
 
@@ -227,23 +229,23 @@ def search_code(thresholds):
     return code
 
 
-def staircase(found, vdd, vth):
+def staircase(found, vdd, vth, prefix=""):
     """Levels of the ramp bench in staircase units from the bisected
     threshold, and their decisions, in step order. Each level must lie on an
     odd number of units, so a level taken on a step or under a moving
     threshold fails, and each decision within a fifth of the supply of a
     rail."""
-    count = sum(re.fullmatch(r"level\d+", name) is not None for name in found)
-    if count == 0 or count != sum(re.fullmatch(r"decision\d+", name) is not None for name in found):
+    count = sum(re.fullmatch(rf"{prefix}level\d+", name) is not None for name in found)
+    if count == 0 or count != sum(re.fullmatch(rf"{prefix}decision\d+", name) is not None for name in found):
         raise BadRun("the levels and their decisions do not pair up")
     units, decisions = [], []
     for index in range(count):
-        position = (need(found, f"level{index}") - vth) / RAMP_UNIT
+        position = (need(found, f"{prefix}level{index}") - vth) / RAMP_UNIT
         nearest = round(position)
         if abs(position - nearest) > 0.05 or nearest % 2 == 0:
             raise BadRun(f"level {index} lies {position:.3f} units from the threshold, off the staircase")
         units.append(nearest)
-        output = need(found, f"decision{index}")
+        output = need(found, f"{prefix}decision{index}")
         if 0.2 * vdd < output < 0.8 * vdd:
             raise BadRun(f"decision {index} is undecided at {output:.3g} V")
         decisions.append(output >= 0.8 * vdd)
@@ -255,7 +257,7 @@ def flip_level(units, decisions, old):
     it, so a decision that chatters about the threshold counts at its last
     change. The sweep must start on the old decision and end on the new."""
     if decisions[0] != old or decisions[-1] == old:
-        raise BadRun(f"the sweep from {units[0]} to {units[-1]} units does not flip")
+        raise NoFlip(f"the sweep from {units[0]} to {units[-1]} units does not flip")
     last = max(index for index, decision in enumerate(decisions) if decision == old)
     return (units[last] + units[last + 1]) // 2
 

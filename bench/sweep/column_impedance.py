@@ -14,7 +14,8 @@ from runs import (ROOT, Rerun, SweepError, fresh_folder, init_folder, run_all, r
 
 sys.path.insert(0, str(ROOT / "bench"))
 
-from figures import BadRun, Unsettled, column, values  # noqa: E402
+from calibrate import stair_centre  # noqa: E402
+from figures import BadRun, NoFlip, column, values  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "chukar.toml"
 FIGURE = "calibrate.column_residual_mv"
@@ -64,13 +65,15 @@ def kohm_text(line):
 
 
 def table(rows):
-    lines_out = [f"{'ramp line':>12} {'wait':>5} {'vth_mv':>8} {'residual_mv':>11} {'shift_mv':>8} {'kick_mv':>7} "
-                 f"{'wander_mv':>9}  settled  met"]
+    lines_out = [f"{'ramp line':>12} {'wait':>5} {'up_mv':>8} {'down_mv':>8} {'residual_mv':>11} {'shift_mv':>8} "
+                 f"{'kick_mv':>7}  met"]
     for row in rows:
-        lines_out.append(f"{kohm_text(row['line_ohm']):>12} {row['wait']:>5} {row['column_vth_mv']:>8.4f} "
-                         f"{row['column_residual_mv']:>11.4f} {row['column_shift_mv']:>8.4f} "
-                         f"{row['column_kick_mv']:>7.2f} {row['column_wander_mv']:>9.4f}  "
-                         f"{'yes' if row['settled'] else 'no':<7}  {'yes' if row['met'] else 'no'}")
+        if row["flipped"]:
+            figures = (f"{row['column_up_mv']:>8.4f} {row['column_down_mv']:>8.4f} {row['column_residual_mv']:>11.4f} "
+                       f"{row['column_shift_mv']:>8.4f} {row['column_kick_mv']:>7.2f}")
+        else:
+            figures = f"{'no flip within 2 mV of the 1 kohm threshold':>47}"
+        lines_out.append(f"{kohm_text(row['line_ohm']):>12} {row['wait']:>5} {figures}  {'yes' if row['met'] else 'no'}")
     return lines_out
 
 
@@ -115,34 +118,33 @@ def main(argv):
         wait = wait_periods(line)
         name = f"{CORNER}_seed{seed}_line{spice_ohms(line)}"
         rerun = Rerun(name, "calibrate", template, out / "runs" / name, seed,
-                      {"held_code": code, "ramp_line": spice_ohms(line), "column_wait": wait},
+                      {"held_code": code, "ramp_line": spice_ohms(line), "column_wait": wait,
+                       "stair_centre": f"{stair_centre(found['vth_mv'] * 1e-3):.6g}"},
                       deck="supply.sp", figures="column")
         run_all([rerun], init, 1)
         reruns.append(rerun)
-        settled = True
         try:
             held = values((rerun.folder / rerun.log).read_text(errors="replace"))
-            figures = column(held, found["vth_mv"])
-        except Unsettled as error:
+            if int(held.get("supply_held_code", -1)) != code:
+                raise SweepError(f"{name}: the deck held another code than {code}")
+            figures = column(held, found["vth_mv"]) | {"flipped": True}
+        except NoFlip as error:
             print(f"{name}: {error}", flush=True)
-            figures, settled = error.figures, False
+            figures = {"flipped": False}
         except (OSError, BadRun) as error:
             raise SweepError(f"{name}: {error}") from None
-        if int(held.get("supply_held_code", -1)) != code:
-            raise SweepError(f"{name}: the deck held another code than {code}")
 
-        # a bisection that followed its own decisions is no threshold
-        rows.append({"line_ohm": line, "wait": wait, **figures, "settled": settled,
-                     "met": settled and meets(figures["column_residual_mv"], row)})
+        # a staircase that never flips leaves the residual beyond its reach
+        rows.append({"line_ohm": line, "wait": wait, **figures,
+                     "met": figures["flipped"] and meets(figures["column_residual_mv"], row)})
         if not rows[-1]["met"]:
             break
 
     # table and the largest line that holds
     print("\n".join(table(rows)))
     with open(out / "column_impedance.csv", "w", newline="") as stream:
-        writer = csv.DictWriter(stream, ["line_ohm", "wait", "column_vth_mv", "column_residual_mv", "column_shift_mv",
-                                         "column_kick_mv", "column_wander_mv", "settled", "met"],
-                                extrasaction="ignore")
+        writer = csv.DictWriter(stream, ["line_ohm", "wait", "column_up_mv", "column_down_mv", "column_residual_mv",
+                                         "column_shift_mv", "column_kick_mv", "met"], extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
     for line in timing_lines(reruns):
@@ -154,8 +156,7 @@ def main(argv):
     elif rows[-1]["met"]:
         print(f"every step held the residual within {limit}, up to {kohm_text(held)}, the sweep's last")
     else:
-        print(f"largest ramp-line impedance a column that holds the residual within {limit}, on a settled "
-              f"line: {kohm_text(held)}")
+        print(f"largest ramp-line impedance a column that holds the residual within {limit}: {kohm_text(held)}")
     return 0
 
 

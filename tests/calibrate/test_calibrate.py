@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
 
 import calibrate  # noqa: E402
-from figures import BadRun  # noqa: E402
+from figures import COLUMN_UNITS, BadRun  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "calibrate"
 
@@ -74,6 +74,34 @@ def test_render_fills_markers_and_inlines_bench_files():
     assert f'"{ROOT}/build/cosim/x.so"' in text
     assert "abridge_in" in text and "bench/digital.inc" not in text.split("* digital.inc")[0]
     assert ".param vcm = 1.15" in text and ".param vcm = 0.9" not in text
+
+
+def test_stair_centre_is_an_even_number_of_units():
+    assert calibrate.stair_centre(-0.504e-3) == pytest.approx(-0.5e-3)
+    assert calibrate.stair_centre(0.03e-3) == 0
+    assert calibrate.stair_centre(0.1e-3) == pytest.approx(0.125e-3)
+
+
+def test_stair_points_hold_each_level_one_clock():
+    numbers = [float(field) for field in calibrate.stair_points().split(",")]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert times == sorted(times) and times[0] < 0 < 1 <= times[-1]
+    assert len(times) == 2 * len(COLUMN_UNITS) + 1
+    assert levels[1] == pytest.approx(COLUMN_UNITS[0] * 31.25e-6)
+    assert times[1] == pytest.approx(20e-9) and times[2] == pytest.approx(20.1e-9)
+    assert levels[2] == pytest.approx(COLUMN_UNITS[1] * 31.25e-6)
+    assert levels[-1] == pytest.approx(COLUMN_UNITS[-1] * 31.25e-6)
+
+
+def test_render_writes_the_staircase_and_its_centre():
+    text = calibrate.render(CASES / "template_stair.sp", "h", "n", code=36, centre="-0.0005")
+    assert ".param stair_centre = -0.0005" in text and ".param held_code = 36" in text
+    assert f"let levels = {len(COLUMN_UNITS)}" in text and "@" not in text
+
+
+def test_render_of_a_staircase_without_its_marker_fails():
+    with pytest.raises(BadRun, match="@STAIR@"):
+        calibrate.render(CASES / "template.sp", "h", "n", centre="0")
 
 
 def test_render_without_marker_fails():

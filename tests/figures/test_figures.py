@@ -284,29 +284,42 @@ def test_supply_refuses_missing_end():
 # Column use
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, vth, shift", [("column_above.log", 0.3, 0.45), ("column_below.log", -0.3, -0.15)])
-def test_column_known_answer_both_signs(case, vth, shift):
+@pytest.mark.parametrize("case, up, down, vth", [("column_above.log", 0.3125, 0.0625, 0.3125),
+                                                 ("column_below.log", -0.0625, -0.3125, -0.3125)])
+def test_column_known_answer_both_sides(case, up, down, vth):
     result = figures.column(read(case)[0], -0.15)
-    assert result["column_residual_mv"] == pytest.approx(0.3, abs=1e-9)
+    assert result["column_up_mv"] == pytest.approx(up, abs=1e-9)
+    assert result["column_down_mv"] == pytest.approx(down, abs=1e-9)
+    assert result["column_residual_mv"] == pytest.approx(0.3125, abs=1e-9)
     assert result["column_vth_mv"] == pytest.approx(vth, abs=1e-9)
-    assert result["column_shift_mv"] == pytest.approx(shift, abs=1e-9)
+    assert result["column_hysteresis_mv"] == pytest.approx(0.25, abs=1e-9)
+    assert result["column_shift_mv"] == pytest.approx((up + down) / 2 + 0.15, abs=1e-9)
     assert result["column_kick_mv"] == pytest.approx(8.1, abs=1e-9)
     assert result["column_line_kohm"] == pytest.approx(64.0, abs=1e-9)
-    assert result["column_wander_mv"] == pytest.approx(0.02, abs=1e-9)
+
+
+def test_column_flip_counts_at_the_last_change():
+    assert figures.column(read("column_chatter.log")[0])["column_up_mv"] == pytest.approx(0.4375, abs=1e-9)
 
 
 def test_column_without_reference_leaves_shift_out():
     assert "column_shift_mv" not in figures.column(read("column_above.log")[0])
 
 
-@pytest.mark.parametrize("case", ["column_unfinished.log", "column_garbled.log", "column_no_line.log"])
+def test_column_without_a_flip_fails_as_such():
+    with pytest.raises(figures.NoFlip):
+        figures.column(read("column_no_flip.log")[0], -0.15)
+
+
+@pytest.mark.parametrize("case", ["column_garbled.log", "column_no_line.log", "column_off_stair.log",
+                                  "column_short.log"])
 def test_column_refuses_broken_logs(case):
     with pytest.raises(figures.BadRun):
         figures.column(read(case)[0], -0.15)
 
 
-@pytest.mark.parametrize("name", ["vth_column", "probe_done_column", "column_kick_pp", "column_ramp_line",
-                                  "column_inn_settle", "column_inn_before"])
+@pytest.mark.parametrize("name", ["column_supply_v", "column_levels", "column_kick_pp", "column_ramp_line",
+                                  "column_level20", "column_decision20"])
 def test_column_refuses_missing_value(name):
     found = read("column_above.log")[0]
     del found[name]
@@ -314,11 +327,11 @@ def test_column_refuses_missing_value(name):
         figures.column(found)
 
 
-def test_column_on_an_unsettled_line_is_no_threshold():
-    with pytest.raises(figures.Unsettled, match="0.1000 mV") as caught:
-        figures.column(read("column_unsettled.log")[0], -0.15)
-    assert caught.value.figures["column_residual_mv"] == pytest.approx(0.3, abs=1e-9)
-    assert caught.value.figures["column_wander_mv"] == pytest.approx(0.1, abs=1e-9)
+def test_column_refuses_a_level_out_of_order():
+    found = read("column_above.log")[0]
+    found["column_level3"], found["column_level4"] = found["column_level4"], found["column_level3"]
+    with pytest.raises(figures.BadRun):
+        figures.column(found)
 
 
 def test_column_refuses_garbled_reference():
@@ -331,8 +344,8 @@ def test_column_command_reads_a_rerun_log():
                             env=dict(os.environ, SIGNOFF_VDD="1.8"), capture_output=True, text=True)
     assert result.returncode == 0
     printed = figures.values(result.stdout)
-    assert printed["column_residual_mv"] == pytest.approx(0.3) and printed["column_vth_mv"] == pytest.approx(-0.3)
-    broken = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), "column", str(CASES / "column_unfinished.log")],
+    assert printed["column_residual_mv"] == pytest.approx(0.3125) and printed["column_vth_mv"] == pytest.approx(-0.3125)
+    broken = subprocess.run([sys.executable, str(ROOT / "bench" / "figures.py"), "column", str(CASES / "column_no_flip.log")],
                             env=dict(os.environ, SIGNOFF_VDD="1.8"), capture_output=True, text=True)
     assert broken.returncode == 1
 

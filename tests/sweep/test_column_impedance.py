@@ -42,13 +42,15 @@ def test_largest_held_is_the_step_before_the_first_miss():
     assert column_impedance.largest_held(rows(True, True)) == 256e3
 
 
-def figures_row(line, settled, met):
-    return {"line_ohm": line, "wait": 0, "column_vth_mv": -0.1, "column_residual_mv": 0.1, "column_shift_mv": 0.05,
-            "column_kick_mv": 7.4, "column_wander_mv": 0.01 if settled else 0.4, "settled": settled, "met": met}
+def figures_row(line, flipped, met):
+    row = {"line_ohm": line, "wait": 0, "flipped": flipped, "met": met}
+    if flipped:
+        row |= {"column_up_mv": 0.3, "column_down_mv": -0.1, "column_residual_mv": 0.3, "column_shift_mv": 0.05,
+                "column_kick_mv": 7.4}
+    return row
 
 
-def test_table_marks_an_unsettled_line():
+def test_table_marks_a_staircase_without_a_flip():
     printed = column_impedance.table([figures_row(64e3, True, True), figures_row(256e3, False, False)])
-    assert printed[1].split()[-2:] == ["yes", "yes"]
-    assert printed[2].split()[-2:] == ["no", "no"]
-    assert printed[2].split()[-3] == "0.4000"
+    assert printed[1].split()[3:6] == ["0.3000", "-0.1000", "0.3000"] and printed[1].endswith("yes")
+    assert "no flip" in printed[2] and printed[2].endswith("no")

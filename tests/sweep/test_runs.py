@@ -179,7 +179,7 @@ def test_rerun_of_another_deck_keeps_its_own_log(tmp_path):
     log = (job.folder / "supply.log").read_text()
     assert "supply_held_code = 41" in log and "threads = 1\n" in log
     figures = runs.read_figures(job.folder / "post.log", ["column_residual_mv", "column_vth_mv", "column_line_kohm"])
-    assert figures == {"column_residual_mv": pytest.approx(0.12), "column_vth_mv": pytest.approx(-0.12),
+    assert figures == {"column_residual_mv": pytest.approx(0.125), "column_vth_mv": pytest.approx(-0.125),
                        "column_line_kohm": pytest.approx(256.0)}
     assert runs.run_figures(job.folder, "calibrate", ["column_kick_mv"], log="supply.log") == {
         "column_kick_mv": pytest.approx(7.4)}

@@ -1,4 +1,4 @@
-sweep test: prints the raw values of the column figures
+sweep test: prints the raw values of the column staircase, threshold -0.12 mV
 .include header.spice
 .param held_code = 32
 .param ramp_line = 64k
@@ -14,11 +14,34 @@ let code = @vheld[dc]
 echo threads = $num_threads
 echo supply_held_code = $&code
 echo column_ramp_line = $&line
-echo vth_column = -0.00012
-echo probe_done_column = 1
+echo column_supply_v = 1.8
 echo column_kick_pp = 0.0074
-echo column_inn_settle = -0.00021
-echo column_inn_before = -0.00022
+echo column_levels = 55
+let step = 0
+let index = 0
+let unit = 0
+let decided = 0
+while step < 55
+  let index = step
+  if step > 27
+    let index = 54 - step
+  end
+  let unit = 23 + 8 * (index - 22)
+  if index < 22
+    let unit = -15 + 2 * (index - 6)
+  end
+  if index < 6
+    let unit = -63 + 8 * index
+  end
+  let level = unit * 31.25e-6
+  let decided = 0
+  if level > -0.00012
+    let decided = 1.8
+  end
+  echo "column_level$&step = $&level"
+  echo "column_decision$&step = $&decided"
+  let step = step + 1
+end
 rusage all
 .endc
 .end
