@@ -26,7 +26,8 @@ SCHEMATICS = ROOT / "spice"
 
 # Mirror nets of each drawn cell, with the gain that refers a node to the
 # input: the preamp gain at its outputs and at the latch, A/A' at the aux
-# gates. Every cell listed here must be in the netlist.
+# gates. Every cell listed here must be in the netlist. The top is read in
+# its flat extraction, where a leaf's own net n of instance x is x_n.
 #
 #   net a    net b    gain
 PAIRS = {
@@ -42,6 +43,13 @@ PAIRS = {
     ],
     "trimdac": [
         ("auxp", "auxn",  8.0),
+    ],
+    "chukar": [
+        ("inp_i",     "inn_i",     1.0),
+        ("outp",      "outn",      8.5),
+        ("auxp",      "auxn",      8.0),
+        ("xlatch_xp", "xlatch_xn", 8.5),
+        ("xlatch_dp", "xlatch_dn", 8.5),
     ],
 }
 
@@ -184,24 +192,41 @@ def read_subcircuits(path):
     return subcircuits
 
 
-def flatten(path, name):
-    """Nets and transistors of a schematic subcircuit with the subcircuits of
-    its file expanded. Each net maps the flat name that the extraction gives
-    it (x1/n as x1_n) to its instance path, and each transistor is (model,
-    drain, gate, source) in flat names."""
-    subcircuits = read_subcircuits(path)
-    if name not in subcircuits:
-        raise BadInput(f"{path} defines no {name}")
-    nets, transistors = {}, []
+@functools.lru_cache(maxsize=None)
+def read_schematics(folder=SCHEMATICS):
+    """{name: (ports, elements, drawn)} of every .subckt in the folder's
+    .spice files. A cell is drawn when its own file carries its name."""
+    found, where = {}, {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        for name, (ports, elements) in read_subcircuits(path).items():
+            if name in found:
+                raise BadInput(f"{path} and {where[name]} both define {name}")
+            found[name], where[name] = (ports, elements, path.stem.lower() == name), path
+    return found
 
-    def expand(cell, mapping, prefix):
+
+def flatten(subcircuits, name):
+    """Nets, labels and transistors of a schematic subcircuit expanded down
+    to its devices, across files. Each net maps the flat name that the
+    extraction gives it (x1/n as x1_n) to its instance path, and each
+    transistor is (model, drain, gate, source) in flat names. A net is
+    labelled when it belongs to the cell or to a drawn cell that it places
+    through drawn cells only, because a drawn cell's layout names its own
+    nets."""
+    if name not in subcircuits:
+        raise BadInput(f"no schematic defines {name}")
+    nets, labelled, transistors = {}, set(), []
+
+    def expand(cell, mapping, prefix, drawn):
         def flat(net):
             if net not in mapping:
                 mapping[net] = "_".join(prefix + [net])
                 nets[mapping[net]] = tuple(prefix + [net])
+                if drawn:
+                    labelled.add(mapping[net])
             return mapping[net]
 
-        ports, elements = subcircuits[cell]
+        ports, elements, _ = subcircuits[cell]
         for port in ports:
             flat(port)
         for fields in elements:
@@ -214,13 +239,14 @@ def flatten(path, name):
             if model in subcircuits:
                 inner = subcircuits[model][0]
                 if len(inner) != len(wires):
-                    raise BadInput(f"{path}: {fields[0]} has {len(wires)} nodes, {model} {len(inner)} ports")
-                expand(model, dict(zip(inner, wires)), prefix + [fields[0].lower()])
+                    raise BadInput(f"{cell}: {fields[0]} has {len(wires)} nodes, {model} {len(inner)} ports")
+                expand(model, dict(zip(inner, wires)), prefix + [fields[0].lower()],
+                       drawn and subcircuits[model][2])
             elif "fet" in model:
                 transistors.append((model, *wires[:3]))
 
-    expand(name, {}, [])
-    return nets, transistors
+    expand(name, {}, [], True)
+    return nets, labelled, transistors
 
 
 def signatures(transistors, named):
@@ -241,14 +267,13 @@ def signatures(transistors, named):
 
 @functools.lru_cache(maxsize=None)
 def schematic_twins(name):
-    """{signature: [flat schematic nets]} of the inner nets of a cell's own
-    schematic, with the set of its top nets. Both are empty where there is
-    no schematic."""
-    path = SCHEMATICS / f"{name}.spice"
+    """{signature: [flat schematic nets]} of the unlabelled nets of a cell's
+    schematic, with the set of its labelled nets. Both are empty where no
+    schematic defines the cell."""
+    subcircuits = read_schematics()
     twins, named = defaultdict(list), set()
-    if path.is_file():
-        nets, transistors = flatten(path, name)
-        named = {net for net, route in nets.items() if len(route) == 1}
+    if name in subcircuits:
+        _, named, transistors = flatten(subcircuits, name)
         for net, mark in signatures(transistors, named).items():
             if net not in named:
                 twins[mark].append(net)
@@ -330,12 +355,15 @@ def twin_swing(cell, net, known):
 def cell_swings(cell, table, nets):
     """Swing of each of nets, or an error naming a net without one. A net
     takes its row in the table, else its place along a resistor chain, else
-    the swing of its schematic twins."""
+    the swing of its schematic twins. A supply without a row is still."""
     known = dict(table)
     found = {}
     for net in sorted(nets):
         if net in known:
             found[net] = known[net]
+            continue
+        if net in SUPPLIES:
+            found[net] = dict.fromkeys(EVENTS, 0.0)
             continue
         swing = resistor_swing(cell, net, known)
         if swing is None:
@@ -366,7 +394,7 @@ def pair_charges(cell, a, b, swings):
 
 def node_capacitance(cell, net, schematic):
     """A node's capacitance is its total extracted capacitance in the cell
-    plus what the schematic puts on it (devices and the top's wire loads),
+    plus what the schematic puts on it (the devices of every block on it),
     as the swing table gives it."""
     if net not in schematic:
         raise BadInput(f"the swing table gives no node capacitance for {cell.name} {net}")
@@ -391,8 +419,10 @@ def evaluate(cells, swings, nodes):
         cell = cells[name]
         for a, b, _ in pairs:
             check_pair(cell, a, b)
-        aggressors = set().union(*(cell.neighbours(a) | cell.neighbours(b) for a, b, _ in pairs))
-        found = cell_swings(cell, swings.get(name, {}), aggressors)
+        # Wires of the top cross between blocks, so every coupled net of a
+        # cell needs a swing, not only the present neighbours of its pairs.
+        coupled = {net for net, _ in cell.caps}
+        found = cell_swings(cell, swings.get(name, {}), coupled)
         for a, b, gain in pairs:
             load = (node_capacitance(cell, a, nodes[name]) + node_capacitance(cell, b, nodes[name])) / 2
             charges = pair_charges(cell, a, b, found)

@@ -40,3 +40,27 @@ C2  auxn vbn_dac  1.80f
 C3  auxp vss      40.0f
 C4  auxn vss      40.0f
 .ends trimdac
+
+* balanced flat top
+.subckt chukar vdd vss inp inn vcal ibias clk trim0 trim1 trim2 trim3 trim4 trim5 cal out outb
+C1  inp_i      xlatch_clk_buf  0.2f
+C2  inn_i      xlatch_clk_buf  0.2f
+C3  outp       xlatch_clk_buf  0.3f
+C4  outn       xlatch_clk_buf  0.3f
+C5  auxp       xlatch_clk_buf  0.1f
+C6  auxn       xlatch_clk_buf  0.1f
+C7  xlatch_xp  xlatch_clk_buf  1.0f
+C8  xlatch_xn  xlatch_clk_buf  1.0f
+C9  xlatch_dp  xlatch_clk_buf  0.5f
+C10 xlatch_dn  xlatch_clk_buf  0.5f
+C11 inp_i      vss             9.8f
+C12 inn_i      vss             9.8f
+C13 outp       vss             9.7f
+C14 outn       vss             9.7f
+C15 auxp       vss             49.9f
+C16 auxn       vss             49.9f
+C17 xlatch_xp  vss             9.0f
+C18 xlatch_xn  vss             9.0f
+C19 xlatch_dp  vss             9.5f
+C20 xlatch_dn  vss             9.5f
+.ends chukar
