@@ -7,7 +7,8 @@
 Runs one schematic transient of chukar at tt in OUT_DIR and writes the swing
 of every net of each cell in symmetry.PAIRS at each event, the nets inside
 its own subcircuits included, with the node capacitance of the pair nets,
-to TABLE (default bench/symmetry_swings.txt)."""
+to TABLE (default bench/symmetry_swings.txt). The rows of the top chukar
+carry flat names (xlatch_xp), as its extraction does."""
 
 import os
 import re
@@ -18,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-from symmetry import EVENTS, PAIRS, SWINGS, BadInput, flatten, read_subcircuits  # noqa: E402
+from symmetry import EVENTS, PAIRS, SWINGS, BadInput, flatten, read_schematics  # noqa: E402
 
 VDD = 1.8
 PERIOD = 20e-9
@@ -31,7 +32,8 @@ STOP = 209e-9
 AC_HZ = 1e8
 # Nets drawn as mirror images. The clock events give both the mean of their
 # two swings, because code 32 leaves the schematic slightly off balance and
-# the clock events must hold only what an edge does to both sides.
+# the clock events must hold only what an edge does to both sides. The top
+# takes the mirror nets of its leaves in flat names.
 MIRRORS = {
     "latch":  ["xp xn", "dp dn", "inp inn", "xp_b xn_b", "set_n reset_n", "q qb", "out outb", "q_stack qb_stack"],
     "preamp": ["outp outn", "inp inn", "auxp auxn", "srcp srcn", "r1a r2a", "r1b r2b", "r1c r2c", "r1d r2d",
@@ -46,67 +48,58 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 # ------------------------------------------------------------------------------
 
 
-def subckt_lines(path, name):
-    """Lines of one .subckt in a file, continuations joined."""
-    lines, inside = [], False
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].strip()
-        if not text or text.startswith("*"):
+def placed(subcircuits, top):
+    """Instance, cell and wires of each subcircuit that the top places."""
+    for fields in subcircuits[top][1]:
+        if fields[0][0].lower() != "x":
             continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-            continue
-        fields = text.split()
-        if fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            inside = True
-        if inside:
-            lines.append(text)
-        if inside and fields[0].lower() == ".ends":
-            return lines
-    raise BadInput(f"{path} defines no {name}")
-
-
-def cell_nets(name):
-    """Ports of a cell, and the instance path of every net of its schematic
-    with the subcircuits of its file expanded."""
-    path = ROOT / "spice" / f"{name}.spice"
-    subcircuits = read_subcircuits(path)
-    if name not in subcircuits:
-        raise BadInput(f"{path} defines no {name}")
-    nets, _ = flatten(path, name)
-    return subcircuits[name][0], nets
+        nodes = [field for field in fields[1:] if "=" not in field]
+        cell = nodes[-1].lower()
+        if cell in subcircuits:
+            yield fields[0].lower(), cell, nodes[:-1]
 
 
 def top_nodes():
-    """ngspice node of every net of each cell, seen from the bench's xdut."""
-    lines = subckt_lines(ROOT / "spice" / "chukar.spice", "chukar")
-    top_ports = lines[0].split()[2:]
+    """ngspice node of every net of each cell in PAIRS, seen from the
+    bench's xdut, and the mirror nets of each. The top's nets are flat, as
+    its extraction names them."""
+    subcircuits = read_schematics()
+    if "chukar" not in subcircuits:
+        raise BadInput("no schematic defines chukar")
+    top_ports = subcircuits["chukar"][0]
     outside = dict(zip(top_ports, ["vdd", "0", "inp", "inn", "vcal", "ibias", "clk"] +
                        [f"trim{bit}" for bit in range(6)] + ["cal", "out", "outb"]))
     if len(outside) != len(top_ports):
         raise BadInput("chukar's ports are not the ones that this script drives")
 
-    def top(net):
-        return outside.get(net, f"xdut.{net}")
+    flat_nets, _, _ = flatten(subcircuits, "chukar")
+    top = {net: outside[route[0]] if route[0] in outside else "xdut." + ".".join(route)
+           for net, route in flat_nets.items()}
 
-    nodes = {}
-    for text in lines[1:-1]:
-        fields = text.split()
-        if fields[0][0].lower() != "x":
-            continue
-        instance, cell, wires = fields[0].lower(), fields[-1].lower(), fields[1:-1]
-        if cell not in PAIRS:
-            continue
-        ports, nets = cell_nets(cell)
+    # leaves, and their mirrors in flat names
+    nodes, mirrors, top_mirrors = {}, {}, []
+    for instance, cell, wires in placed(subcircuits, "chukar"):
+        ports = subcircuits[cell][0]
         if len(ports) != len(wires):
             raise BadInput(f"chukar's {instance} has {len(wires)} nodes, {cell} {len(ports)} ports")
-        mapping = {port: top(wire) for port, wire in zip(ports, wires)}
-        inside = {net: ".".join(["xdut", instance, *route]) for net, route in nets.items()}
-        nodes[cell] = {net: mapping.get(net, inside[net]) for net in sorted(nets)}
+        leaf_nets, _, _ = flatten(subcircuits, cell)
+        wired = dict(zip(ports, wires))
+        in_top = {net: wired.get(net, f"{instance}_{net}") for net in leaf_nets}
+        missing = sorted(net for net in in_top.values() if net not in top)
+        if missing:
+            raise BadInput(f"chukar's flat schematic has no {', '.join(missing)}")
+        if cell in PAIRS:
+            nodes[cell] = {net: top[in_top[net]] for net in sorted(leaf_nets)}
+            mirrors[cell] = MIRRORS.get(cell, [])
+        for pair in MIRRORS.get(cell, []):
+            top_mirrors.append(" ".join(in_top[net] for net in pair.split()))
+    if "chukar" in PAIRS:
+        nodes["chukar"] = {net: top[net] for net in sorted(top)}
+        mirrors["chukar"] = list(dict.fromkeys(top_mirrors))
     missing = set(PAIRS) - set(nodes)
     if missing:
         raise BadInput(f"chukar instantiates no {', '.join(sorted(missing))}")
-    return nodes
+    return nodes, mirrors
 
 
 # ------------------------------------------------------------------------------
@@ -275,10 +268,10 @@ def cell_table(nets, times, waves, windows, mirrors):
     return table
 
 
-def write_table(path, nodes, times, waves, windows, capacitance):
+def write_table(path, nodes, mirrors, times, waves, windows, capacitance):
     rows = []
     for cell, nets in nodes.items():
-        swings = cell_table(nets, times, waves, windows, MIRRORS.get(cell, []))
+        swings = cell_table(nets, times, waves, windows, mirrors[cell])
         for net, values in swings.items():
             farads = capacitance.get((cell, net))
             rows.append([cell, net] + [f"{value:.4f}" for value in values] +
@@ -308,7 +301,7 @@ def main(argv):
     table = Path(argv[2]) if len(argv) > 2 else SWINGS
     folder.mkdir(parents=True, exist_ok=True)
 
-    nodes = top_nodes()
+    nodes, mirrors = top_nodes()
     probes = sorted({nodes[cell][net] for cell, pairs in PAIRS.items() for a, b, _ in pairs for net in (a, b)})
     text, saved = deck(nodes, probes)
     (folder / "swings.sp").write_text(text)
@@ -334,7 +327,7 @@ def main(argv):
                 if index not in found:
                     raise BadInput(f"ngspice printed no capacitance for {nodes[cell][net]}")
                 capacitance[(cell, net)] = float(found[index])
-    write_table(table, nodes, times, waves, windows, capacitance)
+    write_table(table, nodes, mirrors, times, waves, windows, capacitance)
 
 
 if __name__ == "__main__":
