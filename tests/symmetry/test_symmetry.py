@@ -169,6 +169,97 @@ def test_trimdac_twins_that_disagree_fail(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Flat top
+# ------------------------------------------------------------------------------
+
+# inp_i: 0.1 fF to the midpoint of a chain from xpreamp_tail (-0.4 V) to vss,
+# 20 fF a node, gain 1 -> -1 mV, trim step 0.5 mV. outn: 0.2 fF more from
+# xlatch_clk_buf (1.8 V), gain 8.5 -> -2.11765 mV. auxn: 0.4 fF to xlatch_q
+# (1.8 V at decision_up), 100 fF a node, gain 8 -> -0.9 mV, and auxp: 0.1 fF
+# to a bit5 unit drain that only the trim DAC's schematic names (-0.04 V)
+# -> -0.005 mV at the trim step. xlatch_xp: 0.1 fF more clock -> 1.05882 mV.
+# xlatch_dp beside xtrimdac_bit5 and xlatch_dn beside its complement, 0.3 fF
+# each -> -4.23529 mV at the trim step.
+def test_flat_known_answer():
+    found = figures(run(CASES / "flat_known.spice", CASES / "known_swings.txt"))
+    assert found["chukar_inp_i_inn_i_clock_rise_mv"] == pytest.approx(-1.0, rel=1e-4)
+    assert found["chukar_inp_i_inn_i_clock_fall_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert found["chukar_inp_i_inn_i_trim_mv"] == pytest.approx(0.5, rel=1e-4)
+    assert found["chukar_outp_outn_clock_rise_mv"] == pytest.approx(-2.11765, rel=1e-4)
+    assert found["chukar_auxp_auxn_decision_up_mv"] == pytest.approx(-0.9, rel=1e-4)
+    assert found["chukar_auxp_auxn_decision_down_mv"] == pytest.approx(0.9, rel=1e-4)
+    assert found["chukar_auxp_auxn_clock_rise_mv"] == 0
+    assert found["chukar_auxp_auxn_trim_mv"] == pytest.approx(-0.005, rel=1e-4)
+    assert found["chukar_xlatch_xp_xlatch_xn_clock_rise_mv"] == pytest.approx(1.05882, rel=1e-4)
+    assert found["chukar_xlatch_dp_xlatch_dn_trim_mv"] == pytest.approx(-4.23529, rel=1e-4)
+    assert found["chukar_xlatch_dp_xlatch_dn_mv"] == 0
+    assert found["latch_xp_xn_mv"] == 0
+    assert found["trim_worst_mv"] == pytest.approx(4.23529, rel=1e-4)
+    assert found["worst_mv"] == pytest.approx(2.11765, rel=1e-4)
+
+
+# The same with the larger operation charge at a later pair and the larger
+# trim charge at the first: inp_i 0.2 fF to the chain node (-2 mV, trim
+# 1 mV), outn 0.05 fF more clock (-0.529412 mV), xlatch_xp 0.3 fF more clock
+# (3.17647 mV), 0.05 fF of each bit at the latch (-0.705882 mV).
+def test_flat_known_answer_swapped():
+    found = figures(run(CASES / "flat_known_swapped.spice", CASES / "known_swings.txt"))
+    assert found["chukar_inp_i_inn_i_clock_rise_mv"] == pytest.approx(-2.0, rel=1e-4)
+    assert found["chukar_outp_outn_mv"] == pytest.approx(0.529412, rel=1e-4)
+    assert found["chukar_xlatch_xp_xlatch_xn_mv"] == pytest.approx(3.17647, rel=1e-4)
+    assert found["chukar_xlatch_dp_xlatch_dn_trim_mv"] == pytest.approx(-0.705882, rel=1e-4)
+    assert found["trim_worst_mv"] == pytest.approx(1.0, rel=1e-4)
+    assert found["worst_mv"] == pytest.approx(3.17647, rel=1e-4)
+
+
+def test_missing_top_fails():
+    result = run(CASES / "missing_top.spice", CASES / "known_swings.txt")
+    assert result.returncode != 0
+    assert "no cell chukar" in result.stderr
+
+
+# A leaf's row does not stand in for the top's: the latch's q has a row,
+# xlatch_qb has none. A net that couples to no pair needs a row as well.
+@pytest.mark.parametrize("line, net", [
+    ("C99 auxp xlatch_qb 0.1f", "xlatch_qb"),
+    ("C99 xbias_vbp xtrimdac_cal_bar 0.1f", "xbias_vbp"),
+    ("C99 vdd xinswitch_cal_b 0.1f", "xinswitch_cal_b"),
+])
+def test_flat_net_without_swing_fails(line, net, tmp_path):
+    netlist = tmp_path / "case.spice"
+    text = (CASES / "flat_known.spice").read_text()
+    netlist.write_text(text.replace(".ends chukar", f"{line}\n.ends chukar"))
+    result = run(netlist, CASES / "known_swings.txt")
+    assert result.returncode != 0
+    assert f"chukar: no swing for net {net}" in result.stderr
+
+
+# vdd has no row for the top and reads as still: 0.1 fF of it at xlatch_xp
+# only adds load, 0.18 fC on 20.05 fF at gain 8.5.
+def test_flat_supply_without_row_is_still(tmp_path):
+    netlist = tmp_path / "case.spice"
+    text = (CASES / "flat_known.spice").read_text()
+    netlist.write_text(text.replace(".ends chukar", "C99 xlatch_xp vdd 0.1f\n.ends chukar"))
+    found = figures(run(netlist, CASES / "known_swings.txt"))
+    assert found["chukar_xlatch_xp_xlatch_xn_clock_rise_mv"] == pytest.approx(0.18 / 20.05 / 8.5 * 1e3, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("C4  outp          xlatch_clk_buf     0.3f", "C4  outp          xlatch_clk_buf     f0.3", "not a number"),
+    ("C4  outp          xlatch_clk_buf     0.3f", "C4  outp  0.3f", "without two nodes"),
+    ("X1  xpreamp_tail", "Q1  xpreamp_tail", "cannot read 'Q1'"),
+])
+def test_flat_garbled_line_fails(old, new, message, tmp_path):
+    netlist = tmp_path / "case.spice"
+    text = (CASES / "flat_known.spice").read_text()
+    assert old in text
+    netlist.write_text(text.replace(old, new))
+    result = run(netlist, CASES / "known_swings.txt")
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
