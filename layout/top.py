@@ -51,9 +51,8 @@ CAL5_HIGH = 1.6        # cal from the latch up
 VSS5      = 1.6        # vss into the tile only
 M5        = 1.6
 
-# tile: bias at the bottom, dacref above it
+# tile: bias at the bottom, dacref above it, as tall as the drawn reference
 DACREF_Y  = 23.0
-TILE_H    = DACREF_Y + 157.185
 
 # whole comparator: a band of pin lines between the tile and the slice
 JUNCTION  = 8.0
@@ -318,8 +317,13 @@ def slice_cell(layout, blocks):
 # ------------------------------------------------------------------------------
 
 
+def tile_height(dacref):
+    return DACREF_Y + dacref.dbbox().top
+
+
 def tile_cell(layout, blocks):
     cell = layout.create_cell("chukar_tile")
+    tile_h = tile_height(blocks["dacref"])
     place(cell, blocks["bias"], 0, 0)
     place(cell, blocks["dacref"], 0, DACREF_Y)
 
@@ -328,19 +332,19 @@ def tile_cell(layout, blocks):
         rect(cell, "met3", side * 0.75, 19.0, side * 1.25, 21.75)
         stack(cell, side * 1.0, 21.5, "met3", "met4")
         m4h(cell, 21.5, side * 1.0, side * BIAS_X)
-        m4(cell, side * BIAS_X, 21.35, TILE_H)
-        label(cell, "text4", net, side * BIAS_X, TILE_H - 0.2)
+        m4(cell, side * BIAS_X, 21.35, tile_h)
+        label(cell, "text4", net, side * BIAS_X, tile_h - 0.2)
 
         # supplies: both vdd lines meet on the bias ring, and so do both vss
         stack(cell, side * 7.805, 15.455, "met1", "met4")
         via4(cell, side * VDD5, 15.455)
-        m5(cell, side * VDD5, 14.655, TILE_H)
+        m5(cell, side * VDD5, 14.655, tile_h)
         stack(cell, side * 7.805, 4.555, "met1", "met4")
         via4(cell, side * VDD5, 4.555)
         rect(cell, "met5", side * (VSS5 - M5 / 2), 3.755, side * (VDD5 + M5 / 2), 5.355)
-        m5(cell, side * VSS5, 3.755, TILE_H)
-        label(cell, "text5", "vdd", side * VDD5, TILE_H - 0.4)
-        label(cell, "text5", "vss", side * VSS5, TILE_H - 0.4)
+        m5(cell, side * VSS5, 3.755, tile_h)
+        label(cell, "text5", "vdd", side * VDD5, tile_h - 0.4)
+        label(cell, "text5", "vss", side * VSS5, tile_h - 0.4)
 
         # the reference's vss ring down the side edge to the bias ring
         rect(cell, "met1", side * 9.6, 4.35, side * 9.875, DACREF_Y + 100.0)
@@ -364,7 +368,7 @@ def tile_cell(layout, blocks):
     rect(cell, "met2", -EDGE, 9.68, -9.0, 9.94)
     label(cell, "text2", "ibias", -EDGE + 0.2, 9.81)
     for net, (x1, x2) in BIAS_LINES.items():
-        label(cell, "text3", net, (x1 + x2) / 2, TILE_H - 0.2)
+        label(cell, "text3", net, (x1 + x2) / 2, tile_h - 0.2)
     return cell
 
 
@@ -373,30 +377,30 @@ def tile_cell(layout, blocks):
 # ------------------------------------------------------------------------------
 
 
-def top_cell(layout, slice_, tile):
+def top_cell(layout, slice_, tile, tile_h):
     cell = layout.create_cell("chukar")
-    base = TILE_H + JUNCTION
+    base = tile_h + JUNCTION
     place(cell, tile, 0, 0)
     place(cell, slice_, 0, base)
 
     # lines through the junction
     for net, (x1, x2) in BIAS_LINES.items():
-        rect(cell, "met3", x1, TILE_H - 0.3, x2, base + 0.3)
+        rect(cell, "met3", x1, tile_h - 0.3, x2, base + 0.3)
     for side in (-1, 1):
-        m4(cell, side * BIAS_X, TILE_H - 0.3, base + 0.3)
-        m5(cell, side * VDD5, TILE_H - 0.3, base + 0.3)
-        m5(cell, side * VSS5, TILE_H - 0.3, base + 0.3)
+        m4(cell, side * BIAS_X, tile_h - 0.3, base + 0.3)
+        m5(cell, side * VDD5, tile_h - 0.3, base + 0.3)
+        m5(cell, side * VSS5, tile_h - 0.3, base + 0.3)
 
     # trim and cal lines out to the side edges, out and outb beside them
     for net, x in TRIM_PINS.items():
-        y = TILE_H + JUNCTION_LINES[net]
+        y = tile_h + JUNCTION_LINES[net]
         side = -1 if x <= 0 else 1
         vwire(cell, "met1", x, y - 0.2, base + 0.3)
         stack(cell, x, y, "met1", "met2")
         hwire(cell, "met2", y, min(x, side * EDGE), max(x, side * EDGE), LINE_W)
         label(cell, "text2", net, side * (EDGE - 0.2), y)
     for side, net in ((1, "out"), (-1, "outb")):
-        y = TILE_H + 1.0
+        y = tile_h + 1.0
         m4(cell, side * OUT_X, y - 0.15, base + 0.3)
         rect(cell, "met4", side * (OUT_X - 0.15), y - 0.15, side * EDGE, y + 0.15)
         label(cell, "text4", net, side * (EDGE - 0.1), y)
@@ -445,5 +449,6 @@ def draw_all(layout):
     blocks = {name: importlib.import_module(name).draw(layout) for name in BLOCKS}
     slice_ = slice_cell(layout, blocks)
     tile = tile_cell(layout, blocks)
-    return {"chukar_slice": slice_, "chukar_tile": tile, "chukar": top_cell(layout, slice_, tile),
+    tile_h = tile_height(blocks["dacref"])
+    return {"chukar_slice": slice_, "chukar_tile": tile, "chukar": top_cell(layout, slice_, tile, tile_h),
             "chukar_array3": array_cell(layout, slice_)}
