@@ -354,3 +354,47 @@ The rings now run 0.135 um from the edge, and the array is clean. Putting
 the old ring position back in a scratch copy and running
 ``signoff run signoff/top.toml --only drc`` gave the same failures on
 chukar_array3 alone.
+
+33 Column bisection on the ramp line
+====================================
+
+The first column-use figure bisected the held-code threshold with inn
+behind 64 kohm, and every die met the 1.5 mV row. On the flat extraction
+the thresholds clustered on a few values (+-0.342 and +-0.086 mV at
+ff_hot), and behind 256 kohm or more every result was within 2 uV of
+zero. inn was then read at the last two decisions. It moved by 0.9 to
+1.2 mV between them at ff_hot behind 64 kohm, because the line (about
+6 ns behind 64 kohm) does not recover from a kick within a clock and each
+decision leaves its own kick. A tracking bisection makes alternating
+decisions, so inn moved with them and the bisection followed its own
+decisions instead of a threshold. A first fix refused any result with
+more than 0.0625 mV between the two readings. It failed 19 of the first 20
+dies that it saw. The column figure now comes from a staircase up and down
+about the die's 1 kohm threshold, one level a clock. Every level is
+reached after a run of equal decisions, as in a ramp, and the flip levels
+up and down are read, with their difference as the hysteresis in column
+use.
+
+34 Tile height of a redrawn reference
+=====================================
+
+The dac_reference fault draws the reference with 64 units, so dacref grows
+taller. The top script took the tile height as a fixed number, so the
+patched reference ran into the junction and the slice, and the flat
+extraction of chukar shorted vss to trim2 and trim0 to trim4. The fault
+then failed its own run for the wrong reason ("no item of spec:trim_range
+went from pass to fail"). The tile is now as tall as the drawn reference.
+The product's layout is unchanged (an XOR of chukar, chukar_tile,
+chukar_slice and chukar_array3 against the earlier drawing found no
+shape), and with the patch applied in a scratch copy the top passed DRC
+and LVS.
+
+35 Stale swing table
+====================
+
+The committed event swings of the symmetry bench had been written before
+the estimated wire capacitors left ``spice/chukar.spice``, so the leaves'
+rows no longer matched the schematic (the preamp's auxp node read
+224.18 fF against 218.20 fF after the rerun). ``make symmetry-swings`` was
+run again when the top's rows were added, and a test now checks that the
+committed table has a row for every net of the top's schematic hierarchy.
