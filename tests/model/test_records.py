@@ -114,12 +114,16 @@ def test_ramp_garbled_fails():
 # Noise seed per instance
 # ------------------------------------------------------------------------------
 
+def model_bench(name, folder):
+    """The 'name = value' lines that a testbench around the model prints."""
+    sources = [ROOT / "model" / "chukar_model.sv", CASES / f"{name}.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(folder / "tb.vvp"), *map(str, sources)], check=True)
+    text = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], check=True, capture_output=True, text=True).stdout
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
 def test_each_model_instance_draws_its_own_noise(tmp_path):
-    sources = [ROOT / "model" / "chukar_model.sv", CASES / "noise_seed_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "noise_seed_tb", "-o", str(tmp_path / "tb.vvp"), *map(str, sources)],
-                   check=True)
-    text = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
-    found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    found = model_bench("noise_seed_tb", tmp_path)
     assert int(found["draws_differ"]) == 20
     assert int(found["draws_same"]) == 20
 
@@ -150,10 +154,5 @@ def test_model_ports_are_the_cells():
 
 
 def test_model_in_the_cells_place(tmp_path):
-    sources = [ROOT / "model" / "chukar_model.sv", CASES / "pins_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "pins_tb", "-o", str(tmp_path / "tb.vvp"), *map(str, sources)],
-                   check=True)
-    text = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], check=True, capture_output=True, text=True).stdout
-    found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-    assert found == {"above": "10", "below": "01", "code1": "10", "code32": "01", "lifted": "10",
+    assert model_bench("pins_tb", tmp_path) == {"above": "10", "below": "01", "code1": "10", "code32": "01", "lifted": "10",
                      "low_supply": "xx", "no_bias": "xx", "calibrating": "01", "unknown_trim": "xx"}
