@@ -358,22 +358,21 @@ chukar_array3 alone.
 33 Column bisection on the ramp line
 ====================================
 
-The first column-use figure bisected the held-code threshold with inn
-behind 64 kohm, and every die met the 1.5 mV row. On the flat extraction
-the thresholds clustered on a few values (+-0.342 and +-0.086 mV at
-ff_hot), and behind 256 kohm or more every result was within 2 uV of
-zero. inn was then read at the last two decisions. It moved by 0.9 to
-1.2 mV between them at ff_hot behind 64 kohm, because the line (about
-6 ns behind 64 kohm) does not recover from a kick within a clock and each
-decision leaves its own kick. A tracking bisection makes alternating
-decisions, so inn moved with them and the bisection followed its own
-decisions instead of a threshold. A first fix refused any result with
-more than 0.0625 mV between the two readings. It failed 19 of the first 20
-dies that it saw. The column figure now comes from a staircase up and down
-about the die's 1 kohm threshold, one level a clock. Every level is
-reached after a run of equal decisions, as in a ramp, and the flip levels
-up and down are read, with their difference as the hysteresis in column
-use.
+The first column-use figure bisected the held-code threshold with inn behind
+64 kohm, and every die run met the 1.5 mV row. On the flat extraction the
+thresholds clustered on a few values (+-0.342 and +-0.086 mV at ff_hot), and
+behind 256 kohm or more every result on tt seed 16 was within 2 uV of zero.
+inn was then read at the last two decisions. It moved by 0.87 to 1.56 mV
+between them on 25 of 28 dies (20 at ff_hot and 8 at ss_cold, 64 kohm), and
+by 1 uV on the other three, because the line does not recover from a kick
+within a clock and each decision leaves its own kick. A tracking bisection
+decides alternately near its end, so inn moved with its decisions and the
+bisection followed them instead of a threshold. A first fix refused any
+result with more than 0.0625 mV between the two readings, and it refused
+almost every one of those dies. The column figure now comes from a staircase
+up and down about the die's 1 kohm threshold, one level a clock. Every level
+is reached after a run of equal decisions, as in a ramp, and the flip levels
+up and down are read, with their difference as the hysteresis in column use.
 
 34 Tile height of a redrawn reference
 =====================================
