@@ -71,4 +71,77 @@ hysteresis of about 0.6 mV between the flips up and down.
 3 Ramp-line impedance
 =====================
 
-@SWEEP@
+``make column-impedance`` (``bench/sweep/column_impedance.py``) takes the
+die with the largest untrimmed offset at tt and reruns the command's
+held-code deck with inn's impedance stepped up by four each time from
+64 kohm, until the residual passes 1.5 mV. Each step waits ten time
+constants of the line (with 40 fF on inn) before the staircase. It was run
+as ``make column-impedance SWEEP_OPTIONS="--seed 16 --steps 5"`` on the
+sources of commit 7049555, extracted (the flat extraction of the drawn
+top). Seed 16 is the worst tt die that the target's own trim scan of 20
+seeds found in an earlier run of the same sources (untrimmed -5.84 mV). It
+calibrated to code 36 with a threshold of -0.504 mV on the 1 kohm fixture. The sweep was held to five
+steps because the wait before the staircase grows with the line, and the
+16.4 Mohm step alone took 244 s of CPU time. Its table is given below, in
+mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 12 14 12 12 8
+
+   * - Ramp line
+     - Wait (clocks)
+     - Up
+     - Down
+     - Residual
+     - Shift
+     - Kick (pp)
+     - Met
+   * - 64 kohm
+     - 0
+     - -0.188
+     - -0.813
+     - 0.813
+     - +0.004
+     - 9.60
+     - yes
+   * - 256 kohm
+     - 4
+     - +0.344
+     - -0.500
+     - 0.500
+     - +0.426
+     - 10.82
+     - yes
+   * - 1.02 Mohm
+     - 19
+     - +0.094
+     - -0.375
+     - 0.375
+     - +0.363
+     - 10.74
+     - yes
+   * - 4.10 Mohm
+     - 80
+     - +0.344
+     - +0.344
+     - 0.344
+     - +0.848
+     - 10.58
+     - yes
+   * - 16.4 Mohm
+     - 326
+     - +0.594
+     - +0.594
+     - 0.594
+     - +1.098
+     - 10.59
+     - yes
+
+Every step held the residual. The largest ramp-line impedance a column for
+which the residual was shown to hold is therefore 16.4 Mohm, the sweep's
+last step, and no step failed. Up to about 1 Mohm the line recovers partly
+within a clock, and the flips up and down differ by 0.5 to 0.8 mV. From
+4 Mohm the line averages many clocks of kicks, the hysteresis vanishes,
+and the mean threshold moves with the line's average kick, 1.1 mV from
+the 1 kohm threshold at 16.4 Mohm.
