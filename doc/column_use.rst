@@ -79,7 +79,7 @@ constants of the line (with 40 fF on inn) before the staircase. It was run
 as ``make column-impedance SWEEP_OPTIONS="--seed 16 --steps 5"`` on the
 sources of commit 7049555, extracted (the flat extraction of the drawn
 top). Seed 16 is the worst tt die that the target's own trim scan of 20
-seeds found in an earlier run of the same sources (untrimmed -5.84 mV). It
+seeds found in an earlier run with the same trim bench (untrimmed -5.84 mV). It
 calibrated to code 36 with a threshold of -0.504 mV on the 1 kohm fixture. The sweep was held to five
 steps because the wait before the staircase grows with the line, and the
 16.4 Mohm step alone took 244 s of CPU time. Its table is given below, in
