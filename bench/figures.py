@@ -19,9 +19,9 @@ SEEDED_CODES = (0, 31, 32, 63)
 CLOCK = 20e-9
 RAMP_UNIT = 31.25e-6
 
-# Column staircase in 31.25 uV units about its centre: 0.25 mV a level out
-# to 2 mV, 0.0625 mV within 0.5 mV, up and back down
-COLUMN_RISING = [*range(-63, -15, 8), *range(-15, 16, 2), *range(23, 64, 8)]
+# Column staircase in 31.25 uV units about its centre: 0.0625 mV a level
+# within 0.47 mV, 0.25 mV a level out to 1.22 mV, up and back down
+COLUMN_RISING = [*range(-39, -15, 8), *range(-15, 16, 2), *range(23, 40, 8)]
 COLUMN_UNITS = COLUMN_RISING + COLUMN_RISING[-2::-1]
 
 

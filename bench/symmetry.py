@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # symmetry.py    differential charge per event on mirror-net pairs
 # ------------------------------------------------------------------------------
-"""Usage: python3 bench/symmetry.py [--swings TABLE] [NETLIST]
+"""Usage: python3 bench/symmetry.py [--swings TABLE] [--cells CELL,...] [NETLIST]
 
 Reads the extracted cells in NETLIST (default $SIGNOFF_NETLIST) and prints,
 for each mirror pair, the differential charge of each event referred to the
@@ -409,11 +409,16 @@ def check_pair(cell, a, b):
             raise BadInput(f"{cell.name}: {net} couples to no signal net, so the netlist is not an extraction")
 
 
-def evaluate(cells, swings, nodes):
-    """Input-referred millivolts of every pair and event, as
-    {(cell, a, b): {event: mv}}."""
+def evaluate(cells, swings, nodes, chosen=None):
+    """Input-referred millivolts of every pair and event of the chosen cells
+    (default every cell with pairs), as {(cell, a, b): {event: mv}}."""
+    chosen = list(PAIRS) if chosen is None else chosen
+    unknown = [name for name in chosen if name not in PAIRS]
+    if not chosen or unknown:
+        raise BadInput(f"no pairs are known for {', '.join(unknown) or 'an empty cell list'}")
     results = {}
-    for name, pairs in PAIRS.items():
+    for name in chosen:
+        pairs = PAIRS[name]
         if name not in cells:
             raise BadInput(f"the netlist holds no cell {name}")
         cell = cells[name]
@@ -452,13 +457,15 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--swings", default=str(SWINGS))
+    parser.add_argument("--cells", help="comma-separated cells whose pairs are read (default every one)")
     args = parser.parse_args(argv)
     if not args.netlist:
         raise BadInput("no netlist given and SIGNOFF_NETLIST is not set")
 
     cells = read_netlist(args.netlist)
     swings, nodes = read_swings(args.swings)
-    lines, where = report(evaluate(cells, swings, nodes))
+    chosen = args.cells.split(",") if args.cells is not None else None
+    lines, where = report(evaluate(cells, swings, nodes, chosen))
     print("\n".join(lines))
     print(f"worst pair and event: {where}", file=sys.stderr)
 

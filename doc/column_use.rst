@@ -20,10 +20,10 @@ After its calibration the calibrate command holds the found code and, in the
 same ngspice run as the supply bisections (``bench/calibrate_supply.sp``),
 drives a staircase on the pixel source at the corner's own supply with the
 fixture below. The staircase is centred on the die's threshold on the 1 kohm
-fixture, rounded to an even number of 31.25 uV units. It climbs from 2 mV
-below the centre to 2 mV above and back, one level a clock, in 0.0625 mV
-steps within 0.5 mV of the centre and 0.25 mV steps beyond, 55 levels in
-all. Each level is applied on a falling clock edge and decided on the next
+fixture, rounded to an even number of 31.25 uV units. It climbs from
+1.22 mV below the centre to 1.22 mV above and back, one level a clock, in
+0.0625 mV steps within 0.47 mV of the centre and 0.25 mV steps beyond, 43
+levels in all. Each level is applied on a falling clock edge and decided on the next
 rising edge, so the comparator reaches every level after a run of equal
 decisions, as it does on a ramp.
 
@@ -82,8 +82,12 @@ top). Seed 16 is the worst tt die that the target's own trim scan of 20
 seeds found in an earlier run with the same trim bench (untrimmed -5.84 mV). It
 calibrated to code 36 with a threshold of -0.504 mV on the 1 kohm fixture. The sweep was held to five
 steps because the wait before the staircase grows with the line, and the
-16.4 Mohm step alone took 244 s of CPU time. Its table is given below, in
-mV.
+16.4 Mohm step alone took 244 s of CPU time. The sweep ran with the first
+staircase, of 55 levels out to 2 mV about the centre. Every flip that it
+found lay within 1.1 mV of the centre, inside the present staircase, and
+on tt seeds 1 and 2 the two staircases gave the same flip levels
+(``signoff sim signoff/chukar.toml calibrate --corner tt --samples 2`` with
+each). Its table is given below, in mV.
 
 .. list-table::
    :header-rows: 1

@@ -72,7 +72,7 @@ def table(rows):
             figures = (f"{row['column_up_mv']:>8.4f} {row['column_down_mv']:>8.4f} {row['column_residual_mv']:>11.4f} "
                        f"{row['column_shift_mv']:>8.4f} {row['column_kick_mv']:>7.2f}")
         else:
-            figures = f"{'no flip within 2 mV of the 1 kohm threshold':>47}"
+            figures = f"{'no flip within 1.22 mV of the 1 kohm threshold':>47}"
         lines_out.append(f"{kohm_text(row['line_ohm']):>12} {row['wait']:>5} {figures}  {'yes' if row['met'] else 'no'}")
     return lines_out
 

@@ -14,10 +14,12 @@ BENCH = ROOT / "bench" / "symmetry.py"
 LIMIT_MV = 0.5
 
 
-def run(netlist, swings=None, environment=None):
+def run(netlist, swings=None, environment=None, cells=None):
     command = [sys.executable, str(BENCH)]
     if swings:
         command += ["--swings", str(swings)]
+    if cells is not None:
+        command += ["--cells", cells]
     if netlist:
         command.append(str(netlist))
     return subprocess.run(command, capture_output=True, text=True, env=environment)
@@ -210,6 +212,31 @@ def test_flat_known_answer_swapped():
     assert found["chukar_xlatch_dp_xlatch_dn_trim_mv"] == pytest.approx(-0.705882, rel=1e-4)
     assert found["trim_worst_mv"] == pytest.approx(1.0, rel=1e-4)
     assert found["worst_mv"] == pytest.approx(3.17647, rel=1e-4)
+
+
+def test_top_alone_reads_only_its_pairs():
+    found = figures(run(CASES / "flat_known.spice", CASES / "known_swings.txt", cells="chukar"))
+    assert found["worst_mv"] == pytest.approx(2.11765, rel=1e-4)
+    assert not any(name.startswith("latch_") for name in found)
+
+
+def test_leaves_alone_leave_out_the_top():
+    found = figures(run(CASES / "flat_known_swapped.spice", CASES / "known_swings.txt",
+                        cells="latch,preamp,trimdac"))
+    assert found["worst_mv"] < 3.17647 * 0.5
+    assert not any(name.startswith("chukar_") for name in found)
+
+
+@pytest.mark.parametrize("cells", ["", "chukar,bandgap"])
+def test_unknown_or_empty_cell_list_fails(cells):
+    result = run(CASES / "flat_known.spice", CASES / "known_swings.txt", cells=cells)
+    assert result.returncode != 0
+    assert "no pairs are known" in result.stderr
+
+
+def test_chosen_cell_missing_from_netlist_fails():
+    result = run(CASES / "missing_top.spice", CASES / "known_swings.txt", cells="chukar")
+    assert result.returncode != 0 and "no cell chukar" in result.stderr
 
 
 def test_missing_top_fails():

@@ -16,22 +16,22 @@ echo supply_held_code = $&code
 echo column_ramp_line = $&line
 echo column_supply_v = 1.8
 echo column_kick_pp = 0.0074
-echo column_levels = 55
+echo column_levels = 43
 let step = 0
 let index = 0
 let unit = 0
 let decided = 0
-while step < 55
+while step < 43
   let index = step
-  if step > 27
-    let index = 54 - step
+  if step > 21
+    let index = 42 - step
   end
-  let unit = 23 + 8 * (index - 22)
-  if index < 22
-    let unit = -15 + 2 * (index - 6)
+  let unit = 23 + 8 * (index - 19)
+  if index < 19
+    let unit = -15 + 2 * (index - 3)
   end
-  if index < 6
-    let unit = -63 + 8 * index
+  if index < 3
+    let unit = -39 + 8 * index
   end
   let level = unit * 31.25e-6
   let decided = 0
