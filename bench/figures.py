@@ -124,9 +124,7 @@ def column(found, reference_mv=None):
     if len(units) != len(COLUMN_UNITS) or any(unit - units[0] != planned - COLUMN_UNITS[0]
                                                for unit, planned in zip(units, COLUMN_UNITS)):
         raise BadRun("the column levels are not the planned staircase")
-    peak = len(COLUMN_RISING) - 1
-    up = flip_level(units[:peak + 1], decisions[:peak + 1], False) * RAMP_UNIT * 1e3
-    down = flip_level(units[peak:], decisions[peak:], True) * RAMP_UNIT * 1e3
+    up, down = (unit * RAMP_UNIT * 1e3 for unit in flips(units, decisions, len(COLUMN_RISING) - 1))
     result = {
         "column_residual_mv": worst_magnitude(up, down),
         "column_vth_mv": up if abs(up) >= abs(down) else down,
@@ -262,6 +260,13 @@ def flip_level(units, decisions, old):
     return (units[last] + units[last + 1]) // 2
 
 
+def flips(units, decisions, peak):
+    """Flip levels up and down, in staircase units, of a staircase that
+    rises to the level at index peak and falls back."""
+    return (flip_level(units[:peak + 1], decisions[:peak + 1], False),
+            flip_level(units[peak:], decisions[peak:], True))
+
+
 def ramp(found, text, vdd):
     """Flip levels of the staircase up and down, less the bisected threshold.
     The larger magnitude is the memory in ramp use."""
@@ -276,8 +281,7 @@ def ramp(found, text, vdd):
         raise BadRun("the staircase does not go up and back down")
     if any(high <= low for low, high in zip(rising, rising[1:])) or any(low >= high for high, low in zip(falling, falling[1:])):
         raise BadRun("the staircase is not monotonic on each side of its peak")
-    up = flip_level(rising, decisions[:peak + 1], False) * RAMP_UNIT
-    down = flip_level(falling, decisions[peak:], True) * RAMP_UNIT
+    up, down = (unit * RAMP_UNIT for unit in flips(units, decisions, peak))
     return {
         "memory_mv": worst_magnitude(up, down) * 1e3,
         "up_mv": up * 1e3,
