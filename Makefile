@@ -82,7 +82,7 @@ CDL       := $(ABSTRACTS:%=$(BUILD)/cdl/%.cdl)
 
 views: $(LEF) $(CDL)
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds spice/%.spice layout/lef.py
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds spice/%.spice layout/lef.py layout/cdl.py
 	$(PYTHON_EXE) layout/lef.py $< $* spice/$*.spice $@
 
 $(BUILD)/cdl/%.cdl: $(wildcard spice/*.spice) layout/cdl.py

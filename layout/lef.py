@@ -14,6 +14,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import cdl  # noqa: E402
+
 # metal, its label datatype, LEF name
 METALS = (
     ((67, 20), (67, 5), "li1"),
@@ -35,20 +39,11 @@ class BadInput(Exception):
 
 
 def ports(schematic, cell):
-    """Port names of CELL's .subckt, continuation lines included."""
-    lines = []
-    with open(schematic) as text:
-        for raw in text:
-            line = raw.split("$")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-    for line in lines:
-        fields = line.split()
-        if fields[0].lower() == ".subckt" and fields[1] == cell:
-            return fields[2:]
-    raise BadInput(f"{schematic} has no .subckt {cell}")
+    """Port names of CELL's .subckt in SCHEMATIC."""
+    found = cdl.subcircuits([schematic])
+    if cell not in found:
+        raise BadInput(f"{schematic} has no .subckt {cell}")
+    return found[cell]["ports"]
 
 
 def shape_text(polygon, dbu):
@@ -145,7 +140,7 @@ def main(argv):
     gds, name, schematic, out = argv[1:]
     try:
         text = abstract(gds, name, ports(schematic, name))
-    except (BadInput, OSError) as error:
+    except (BadInput, cdl.BadInput, OSError) as error:
         sys.exit(f"lef.py: {error}")
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     with open(out, "w") as handle:

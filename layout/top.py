@@ -321,9 +321,8 @@ def tile_height(dacref):
     return DACREF_Y + dacref.dbbox().top
 
 
-def tile_cell(layout, blocks):
+def tile_cell(layout, blocks, tile_h):
     cell = layout.create_cell("chukar_tile")
-    tile_h = tile_height(blocks["dacref"])
     place(cell, blocks["bias"], 0, 0)
     place(cell, blocks["dacref"], 0, DACREF_Y)
 
@@ -448,7 +447,7 @@ def draw_all(layout):
     top cells by name."""
     blocks = {name: importlib.import_module(name).draw(layout) for name in BLOCKS}
     slice_ = slice_cell(layout, blocks)
-    tile = tile_cell(layout, blocks)
     tile_h = tile_height(blocks["dacref"])
+    tile = tile_cell(layout, blocks, tile_h)
     return {"chukar_slice": slice_, "chukar_tile": tile, "chukar": top_cell(layout, slice_, tile, tile_h),
             "chukar_array3": array_cell(layout, slice_)}
