@@ -174,7 +174,7 @@ seed-check: all
 # Recorded sweeps outside CI
 # ------------------------------------------------------------------------------
 
-.PHONY: ripple-phase crossings column-impedance
+.PHONY: ripple-phase crossings column-impedance power-up
 
 SWEEP_JOBS    ?= 6
 SWEEP_OPTIONS ?=
@@ -190,6 +190,11 @@ crossings: all
 # column-use residual of the worst tt die against the ramp line's impedance
 column-impedance: all
 	python3 bench/sweep/column_impedance.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/column_impedance $(SWEEP_OPTIONS)
+
+# calibration from a supply ramp on each corner's worst die against the wait
+# before reset release
+power-up: all
+	python3 bench/sweep/power_up.py --jobs $(SWEEP_JOBS) --out $(BUILD)/sweep/power_up $(SWEEP_OPTIONS)
 
 # event swings of the symmetry bench from one schematic run at tt (committed)
 symmetry-swings: all

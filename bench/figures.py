@@ -97,6 +97,15 @@ def calibrate(found, text, vdd, ripple_pp=0.05):
     }
 
 
+def power_up(found, text, vdd):
+    """The calibrate figures of a calibration released a wait after the
+    supply ramp, with that wait."""
+    wait = need(found, "t_release") - need(found, "t_powered")
+    if wait <= 0:
+        raise BadRun("reset was released before the supply had ramped up")
+    return calibrate(found, text, vdd) | {"wait_us": wait * 1e6}
+
+
 def supply(found):
     """Held-code threshold move per volt of supply, and its sign, from one
     bisection at each end of the supply range on the same die."""
@@ -332,7 +341,7 @@ def drift(found, text, vdd):
 
 
 # column reads the held-code deck of the calibrate command, for reruns of it
-BENCHES = {"calibrate": calibrate, "trim": trim, "ramp": ramp, "function": function, "delay": delay, "noise": noise,
+BENCHES = {"calibrate": calibrate, "power_up": power_up, "trim": trim, "ramp": ramp, "function": function, "delay": delay, "noise": noise,
            "drift": drift, "column": lambda found, text, vdd: column(found)}
 
 

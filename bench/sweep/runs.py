@@ -133,6 +133,21 @@ def edit_deck(text, seed=None, params=None):
     return text
 
 
+def override_params(text, params):
+    """A copy of a deck with parameters set again just before its .end. A
+    row's at value is written by signoff beside the deck's own default, so
+    such a parameter cannot be edited in one place, and ngspice keeps its
+    last definition."""
+    ends = [match.start() for match in re.finditer(r"^\.end\s*$", text, re.M | re.I)]
+    if len(ends) != 1:
+        raise SweepError(f"the deck has {len(ends)} .end lines, not one")
+    for name in params:
+        if not re.search(rf"^\.param\s+{re.escape(name)}\s*=", text, re.M | re.I):
+            raise SweepError(f"the deck never defines {name}")
+    lines = "".join(f".param {name} = {value}\n" for name, value in params.items())
+    return text[:ends[0]] + lines + text[ends[0]:]
+
+
 # ------------------------------------------------------------------------------
 # signoff
 # ------------------------------------------------------------------------------
@@ -165,6 +180,7 @@ class Rerun:
     seed: int | None = None
     params: dict = field(default_factory=dict)
     deck: str = "run.sp"
+    late: dict = field(default_factory=dict)
     figures: str | None = None
     wall_s: float = math.nan
     cpu_s: float = math.nan
@@ -207,6 +223,8 @@ def prepare(rerun):
         deck = edit_deck(deck, None, rerun.params)
     else:
         deck = text = edit_deck(deck, rerun.seed, rerun.params)
+    if rerun.late:
+        deck = override_params(deck, rerun.late)
     (rerun.folder / rerun.deck).write_text(deck)
     return spice_number(deck_param(text, "vdd"))
 
