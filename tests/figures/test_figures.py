@@ -65,6 +65,20 @@ def test_calibrate_refuses_broken_logs(case):
         figures.calibrate(*read(case), VDD)
 
 
+def test_power_up_known_answer():
+    result = figures.power_up(*read("power_up_late.log"), VDD)
+    assert result["wait_us"] == pytest.approx(6.00007)
+    assert result["residual_mv"] == pytest.approx(0.568)
+    assert result["code"] == 34
+    assert result["done_ns"] == pytest.approx(1670.3)
+
+
+@pytest.mark.parametrize("case", ["power_up_before_ramp.log", "power_up_no_ramp.log"])
+def test_power_up_refuses_broken_logs(case):
+    with pytest.raises(figures.BadRun):
+        figures.power_up(*read(case), VDD)
+
+
 # ------------------------------------------------------------------------------
 # Trim
 # ------------------------------------------------------------------------------

@@ -87,6 +87,24 @@ def test_edit_deck_refuses_ambiguous_decks(name, seed, params):
         runs.edit_deck((CASES / name).read_text(), seed, params)
 
 
+def test_override_sets_a_parameter_that_signoff_set_twice():
+    text = (CASES / "deck.sp").read_text()
+    deck = runs.override_params(text, {"vcm": "1.05"})
+    assert runs.deck_param(text, "vcm") == "1.15" and runs.deck_param(deck, "vcm") == "1.05"
+    assert deck.rstrip().endswith(".param vcm = 1.05\n.end")
+    assert deck.count(".param vcm") == 3
+
+
+@pytest.mark.parametrize("text, params", [
+    ("* no end\n.param vcm = 0.9\n", {"vcm": "1.05"}),
+    (".param vcm = 0.9\n.end\n.end\n", {"vcm": "1.05"}),
+    (".param vcm = 0.9\n.end\n", {"release_wait": "6u"}),
+])
+def test_override_refuses_decks_it_cannot_place(text, params):
+    with pytest.raises(SweepError):
+        runs.override_params(text, params)
+
+
 # ------------------------------------------------------------------------------
 # Phases
 # ------------------------------------------------------------------------------
