@@ -397,3 +397,25 @@ rows no longer matched the schematic (the preamp's auxp node read
 224.18 fF against 218.20 fF after the rerun). ``make symmetry-swings`` was
 run again when the top's rows were added, and a test now checks that the
 committed table has a row for every net of the top's schematic hierarchy.
+
+36 Calibration released during power-up
+=======================================
+
+Every whole-circuit run had started from the DC operating point, so none
+showed how long rst_n must stay low after power-up. A calibration released
+0.3 us after a 20 ns ramp of supply and bench current, with no operating
+point, ended on code 63 on the worst die of every corner (seed 16, code 36
+from the operating point), and done rose at the usual 1670 ns, so the
+failure was silent. The DAC reference gate line vbn_dac and the cascode
+line ibdac charge from about a microampere, and the steering supply's
+1.9 pF from its divider. In a copy of the power_up deck of commit 1192eaa
+with rst_n released at 14 us and those nodes saved (outside CI and the make
+targets), vbn_dac came within 2 mV of its value before release at 5.9 to
+6.2 us, ibdac at 6.3 to 6.7 us, steer at 3.4 to 4.6 us and auxp - auxn at
+7.0 to 7.5 us over the three corners, while vbn and vbc settled within
+0.7 us. A search that starts earlier sees a DAC with too little current.
+The circuit is unchanged. The datasheet holds rst_n low for 6 us after the
+supply and the bench current have settled, the wait that ``make power-up``
+found (``doc/power_up.rst``), and the power_up row keeps a release at that
+wait in CI. The power_up_early row keeps the early release as a listed
+miss.

@@ -1,6 +1,6 @@
 # Recorded sweeps
 
-Two make targets run outside CI and print results for the records: the ripple phase sweep of the calibrate bench and the range crossings of the shortest benches. Both take their decks from `signoff sim`, so every run simulates the same cells, layouts, models and corners as the sign-off configuration. A run on another seed or ripple delay is a copy of a signoff deck with only `.option seed` or `.param ripple_delay` changed, run by ngspice on one thread. The calibrate bench is a command, so its run folder is copied whole: the seed is changed in the `header.spice` that signoff put beside the decks, the folder's own `.spiceinit` is read, and only the whole-circuit deck `run.sp` is run again.
+Three make targets run outside CI and print results for the records: the ripple phase sweep of the calibrate bench, the range crossings of the shortest benches and the power-up wait. All take their decks from `signoff sim`, so every run simulates the same cells, layouts, models and corners as the sign-off configuration. A run on another seed or ripple delay is a copy of a signoff deck with only `.option seed` or `.param ripple_delay` changed (and `release_wait` as in section 3), run by ngspice on one thread. The calibrate bench is a command, so its run folder is copied whole: the seed is changed in the `header.spice` that signoff put beside the decks, the folder's own `.spiceinit` is read, and only the whole-circuit deck `run.sp` is run again.
 
 ## 1 Ripple phase
 
@@ -31,7 +31,11 @@ The common mode is a corner parameter, which signoff writes after the decks' own
 
 Each figure is judged against every row of `signoff/chukar.limits.toml` that names it, other than stretch rows. Nominal runs are judged by the rows without samples and the calibrate run by the seeded rows. A row that the specification states at tt only (function_typical, power) is applied at every case as well. The last lines name each case that misses a limit.
 
-## 3 Running
+## 3 Power-up wait
+
+`make power-up` scans the trim bench for each corner's worst seed, as the ripple sweep does, and takes the power_up and calibrate decks of seeds 1 and 2 from `signoff sim`. On the worst die it reruns the calibrate deck from the operating point for the reference code, and the power_up deck with rst_n released 0.3, 1, 2, 3, 4, 5, 6, 7, 8 and 10 us after the supply ramp. signoff writes a row's `release_wait` beside the deck's own default, so each rerun sets it again just before `.end`, where ngspice keeps it, and the wait that the run printed is checked against the one asked for. A wait holds where the residual meets the power_up row and the code equals the reference code. The last line gives the shortest wait from which every longer wait holds at every corner, and the target fails where the longest wait misses. `build/sweep/power_up/power_up.csv` keeps the table.
+
+## 4 Running
 
 The commands are given in the table below.
 
@@ -41,5 +45,7 @@ The commands are given in the table below.
 | `make crossings` | every case and bench, 6 runs at a time |
 | `make ripple-phase SWEEP_JOBS=2 SWEEP_OPTIONS="--corners tt --phases 2 --samples 2"` | a short check of the sweep |
 | `make crossings SWEEP_JOBS=2 SWEEP_OPTIONS="--cases ff_hot_1v7 --benches trim,delay"` | a short check of the crossings |
+| `make power-up` | every corner and wait, after the trim scan |
+| `make power-up SWEEP_JOBS=2 SWEEP_OPTIONS="--corners tt --seeds tt=16 --waits 0.3,6"` | a short check of the power-up sweep |
 
 `SWEEP_JOBS` sets the number of parallel runs. Output goes to `build/sweep/`, which each target empties first. A target fails when any run exits non-zero, logs an ngspice error outside the bench's may_fail measures, or leaves a figure missing or garbled. signoff sim also exits 1 while a row fails or has no figure, so only a worse exit from it stops a target. The tests are run with `python3 -m pytest -q tests/sweep`.
