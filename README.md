@@ -48,7 +48,7 @@ The table lists every locked row of the specification with its worst figure. Fig
 | residual_offset | at most 1.5 mV | 0.600 mV, seed 11 | 0.680 mV, ss_cold seed 6 | flat extraction | met |
 | trim_range | at least 25 mV | 35.7 mV | 32.9 mV, ss_cold | flat extraction | met |
 | trim_margin | at least 5 mV | 30.1 mV, seed 16 | 27.6 mV, ss_cold seed 16 | flat extraction | met |
-| decision_delay | at most 4 ns | 1.33 ns | 2.22 ns, ss_cold | flat extraction | met |
+| decision_delay | at most 4 ns, 1 mV with the input set within 2 ns after the preceding rising edge | 1.33 ns | 2.22 ns, ss_cold | flat extraction | met |
 | ripple_shift | at most 1 mV | 0.120 mV, seed 12 | 0.120 mV, tt seed 12 and ff_hot seed 6 | flat extraction | met |
 | noise | at most 300 uV rms | 158 uV (.noise estimate) | 202 uV, ff_hot | flat extraction | met |
 | cal_time | at most 2500 ns | 1670 ns | 1670 ns at every corner | flat extraction | met |
