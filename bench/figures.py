@@ -341,8 +341,8 @@ def drift(found, text, vdd):
 
 
 # column reads the held-code deck of the calibrate command, for reruns of it
-BENCHES = {"calibrate": calibrate, "power_up": power_up, "trim": trim, "ramp": ramp, "function": function, "delay": delay, "noise": noise,
-           "drift": drift, "column": lambda found, text, vdd: column(found)}
+BENCHES = {"calibrate": calibrate, "power_up": power_up, "trim": trim, "ramp": ramp, "function": function,
+           "delay": delay, "noise": noise, "drift": drift, "column": lambda found, text, vdd: column(found)}
 
 
 # ------------------------------------------------------------------------------

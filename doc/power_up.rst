@@ -153,3 +153,16 @@ The wait comes from the DAC reference. Its gate line vbn_dac and cascode
 line ibdac charge from about a microampere, and they came within 2 mV of
 their final values 5.9 to 6.7 us after the ramp (design failure note 36).
 The preamp bias lines vbn and vbc settle within 0.7 us.
+
+3 Rows in CI
+============
+
+In the CI run of commit 4330940 (flat extraction), the power_up row read
+0.168 to 0.568 mV on seeds 1 and 2 at the three corners, the worst at tt
+seed 2, and each of the six dies ended on the code that the calibrate bench
+found for it from the operating point (33 and 30 at tt, 32 and 30 at
+ss_cold, 34 and 29 at ff_hot). The power_up_early row read 1.88 mV on seed 1
+(code 63) and 1.848 mV on seed 2 (code 0) at tt and stays a listed miss.
+These residuals lie only a few tenths of a millivolt over the limit,
+because the two dies' untrimmed offsets are about 1.9 mV and the DAC still
+carries little current right after done. The end codes show the failure.

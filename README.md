@@ -39,7 +39,7 @@ The blocks are listed below.
 
 ## 2 Results
 
-The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit f6782a5 (`.ci/run` on a clean clone), with every row simulating the flat extraction of the drawn top chukar (capacitance only), the wires between the blocks included. Seeded rows cover 20 mismatch seeds at each corner named, and the tt column gives the worst seed at tt, not a typical die. The datasheet, `doc/datasheet.rst`, gives each row's least, typical (the median of the tt seeds) and greatest figure.
+The table lists every locked row of the specification with its worst figure. Figures come from the CI run of commit 4330940 (`.ci/run` on a clean clone), which gave every figure of the earlier run of f6782a5 again, with every row simulating the flat extraction of the drawn top chukar (capacitance only), the wires between the blocks included. Seeded rows cover 20 mismatch seeds at each corner named, and the tt column gives the worst seed at tt, not a typical die. The datasheet, `doc/datasheet.rst`, gives each row's least, typical (the median of the tt seeds) and greatest figure.
 
 | row | limit | figure at tt | worst corner | netlist | status |
 |---|---|---|---|---|---|
@@ -69,8 +69,10 @@ The rows of the project's own, in the same run, are given below.
 | top_symmetry | at most 0.5 mV | 0.046 mV (xlatch_xp/xlatch_xn, clock rise) | no corner bears on it | flat extraction | met |
 | ramp_memory | at most 0.125 mV | 0 mV | 0 mV at every corner | flat extraction, nominal devices | met |
 | column_residual | at most 1.5 mV | 0.969 mV, seed 12 | 1.062 mV, ss_cold seed 6 and ff_hot seed 6 | flat extraction | met |
+| power_up | at most 1.5 mV | 0.568 mV, seed 2 | 0.568 mV at tt (seeds 1 and 2 a corner) | flat extraction | met |
+| power_up_early | at most 1.5 mV | 1.88 mV, seed 1 (code 63; seed 2 on code 0) | tt only | flat extraction | listed miss |
 
-The symmetry rows hold the largest differential charge per event on a mirror pair, referred to the input, and the trim events, printed apart, reach 0.049 mV. The ramp bench found no flip level off the bisected threshold at any corner, so the memory in ramp use is below the 0.0625 mV step of its staircase. The column residual is the larger flip level of a staircase with the found code held, inn behind 64 kohm and inp behind 10 kohm and 2 pF. The flips up and down differ by 0.50 to 0.84 mV, the ramp line's kick left by each decision (`doc/column_use.rst`). `make column-impedance` stepped the ramp line up to 16.4 Mohm a column on the worst tt die, and the residual held at every step. The supply sensitivity with the found code held, which the calibrate command prints for every die, is at most 1.70 mV/V (tt seed 12) against an aim of 2 mV/V (`doc/supply.rst`).
+The symmetry rows hold the largest differential charge per event on a mirror pair, referred to the input, and the trim events, printed apart, reach 0.049 mV. The ramp bench found no flip level off the bisected threshold at any corner, so the memory in ramp use is below the 0.0625 mV step of its staircase. The column residual is the larger flip level of a staircase with the found code held, inn behind 64 kohm and inp behind 10 kohm and 2 pF. The flips up and down differ by 0.50 to 0.84 mV, the ramp line's kick left by each decision (`doc/column_use.rst`). `make column-impedance` stepped the ramp line up to 16.4 Mohm a column on the worst tt die, and the residual held at every step. The supply sensitivity with the found code held, which the calibrate command prints for every die, is at most 1.70 mV/V (tt seed 12) against an aim of 2 mV/V (`doc/supply.rst`). The power_up rows calibrate seeds 1 and 2 from a 20 ns ramp of supply and bench current with no operating point. Released 6 us after the ramp, each of the six dies ended on the code that its calibration from the operating point found. `make power-up` found that wait on each corner's worst die (seed 16) by releasing rst_n 0.3 to 10 us after the ramp (`doc/power_up.rst`).
 
 `signoff/pending`, which CI prints, lists the parts of the column slice that are not built yet, the out-of-range flag and the bank variant, and the power_up_early row as a listed miss. That row releases the calibration 0.3 us after the supply ramp, before the 6 us that the datasheet requires, and it ends on a wrong code, so the chukar configuration reads SIGNOFF OPEN.
 
@@ -78,14 +80,14 @@ The configurations and their verdicts in the same CI run are listed below, each 
 
 | configuration | checks | row | worst figure | verdict | wall time |
 |---|---|---|---|---|---|
-| chukar (`signoff/chukar.toml`) | spec, faults (four) | every row above | as above | SIGNOFF PASS | 2377 s |
-| top (`signoff/top.toml`) | drc, lvs, pex of the six blocks, the slice, the tile, the top and the array, lef, spec | function_typical | 0 wrong decisions at tt | SIGNOFF PASS | 271 s |
-| preamp (`signoff/preamp.toml`) | drc, lvs, pex of the blocks and the top, spec, faults | noise | 202 uV at ff_hot | SIGNOFF PASS | 71 s |
-| latch (`signoff/latch.toml`) | drc, lvs, pex, spec | decision_delay | 2.22 ns at ss_cold | SIGNOFF PASS | 150 s |
-| trimdac (`signoff/trimdac.toml`) | drc, lvs, pex, spec | trim_range | 32.9 mV at ss_cold | SIGNOFF PASS | 501 s |
-| dacref (`signoff/dacref.toml`) | drc, lvs, pex, spec | trim_range | 32.9 mV at ss_cold | SIGNOFF PASS | 517 s |
-| inswitch (`signoff/inswitch.toml`) | drc, lvs, pex, spec | function_corners | 0 wrong decisions at every corner | SIGNOFF PASS | 389 s |
-| bias (`signoff/bias.toml`) | drc, lvs, pex, spec | power | 131.7 uW at tt | SIGNOFF PASS | 264 s |
+| chukar (`signoff/chukar.toml`) | spec, faults (four) | every row above | as above | SIGNOFF OPEN (power_up_early, a listed miss) | 2673 s |
+| top (`signoff/top.toml`) | drc, lvs, pex of the six blocks, the slice, the tile, the top and the array, lef, spec | function_typical | 0 wrong decisions at tt | SIGNOFF PASS | 277 s |
+| preamp (`signoff/preamp.toml`) | drc, lvs, pex of the blocks and the top, spec, faults | noise | 202 uV at ff_hot | SIGNOFF PASS | 55 s |
+| latch (`signoff/latch.toml`) | drc, lvs, pex, spec | decision_delay | 2.22 ns at ss_cold | SIGNOFF PASS | 131 s |
+| trimdac (`signoff/trimdac.toml`) | drc, lvs, pex, spec | trim_range | 32.9 mV at ss_cold | SIGNOFF PASS | 489 s |
+| dacref (`signoff/dacref.toml`) | drc, lvs, pex, spec | trim_range | 32.9 mV at ss_cold | SIGNOFF PASS | 492 s |
+| inswitch (`signoff/inswitch.toml`) | drc, lvs, pex, spec | function_corners | 0 wrong decisions at every corner | SIGNOFF PASS | 398 s |
+| bias (`signoff/bias.toml`) | drc, lvs, pex, spec | power | 131.7 uW at tt | SIGNOFF PASS | 236 s |
 
 The seed with the largest untrimmed offset at each corner, from the trim bench of the same CI run, is given below. The seeded rows run every seed, so they include it. The flat extraction of the top changed the netlist order, so these are other dies than those of earlier runs.
 
@@ -137,7 +139,7 @@ Two commands cover the work:
 | `make calibrate` | the main job: builds the co-simulation models and layouts and calibrates one die, the parameter sweep, the whole-circuit power-up calibration, the held-code supply bisections, the column staircase and the model. `CORNER` (tt, ss_cold or ff_hot, default tt) and `SEED` (0 for nominal devices, the default, or 1 to 20) choose the die, and an unknown corner is refused with the list of known ones. It ends with a summary: trim code, residual against the 1.5 mV limit, calibration done time, supply sensitivity and the model's code. signoff runs seeds 1 to N together, so `SEED=7` simulates seeds 1 to 7 and reports seed 7 |
 | `make check` | builds everything from source, runs the project's own tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/` side by side (this is what `.ci/run` calls) |
 
-`make calibrate` printed the summary below on commit f6782a5 (flat extraction, tt, nominal devices, 2 min 56 s of wall time).
+`make calibrate` printed the summary below on commit 4330940 (flat extraction, tt, nominal devices, 2 min 39 s of wall time).
 
 ```
 Calibration of chukar at tt, nominal devices (run folder build/calibrate/tt_seed0/spec/calibrate/tt)
@@ -208,4 +210,4 @@ Four benches are commands. `bench/calibrate.py` runs, on one die, a short DC par
 
 Five planted faults run in CI as `[[fault]]` entries, described in `doc/faults.rst`. A circuit fault patches the schematic and the layout script alike, and its entry draws the layout again: a DAC reference of 64 units (fails trim_range), an input-switch control chain one inverter short (fails function_corners). The layout faults are crossed gate straps in the preamp's common-centroid array (fails the preamp's LVS) and clk_buf moved beside one regeneration node of the latch (fails the symmetry row), and the logic fault keeps only the last of the three votes (fails logic_bench). Design failures met on the way are in `doc/design_failures.rst`, and the design review table is in `doc/design_review.rst`.
 
-The CI run of commit f6782a5 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2429 s, inside the 45 minutes and over the 30-minute aim. The eight configurations ran side by side, and the rows of chukar set the time (2377 s, 2151 s of rows with 63 trim runs and 60 calibrate runs among them, and 226 s of faults). One calibrate run, with its parameter sweep, the whole-circuit calibration, the held-code supply bisections, the column staircase and the model, took 134 to 234 s of CPU time while all configurations ran, over the 2.5 CPU minutes that the architecture budgets for it. The run before it, of commit 7049555, failed only the clock_beside_node fault: under a layout fault signoff names only the nets labelled in the top cell, so the symmetry bench found no inp_i in the flat extraction and gave no figure. The top's pairs now have a bench and row of their own, which no fault selects, and the leaf bench read 13.4 mV on that fault's netlist.
+The CI run of commit 4330940 (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 2721 s, 21 s over the 45 minutes and over the 30-minute aim. The eight configurations ran side by side, and the rows of chukar set the time (2673 s, 2445 s of rows with 63 trim runs, 60 calibrate runs and 8 power_up runs among them, and 227 s of faults). One calibrate run, with its parameter sweep, the whole-circuit calibration, the held-code supply bisections, the column staircase and the model, took 133 to 226 s of CPU time while all configurations ran, over the 2.5 CPU minutes that the architecture budgets for it. A power_up run took 77 to 79 s released at 0.3 us and 212 to 250 s released at 6 us. The CI run of commit f6782a5, before the power_up rows, took 2429 s. The run before it, of commit 7049555, failed only the clock_beside_node fault: under a layout fault signoff names only the nets labelled in the top cell, so the symmetry bench found no inp_i in the flat extraction and gave no figure. The top's pairs now have a bench and row of their own, which no fault selects, and the leaf bench read 13.4 mV on that fault's netlist.
